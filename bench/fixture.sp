@@ -3,7 +3,7 @@
 * ==============================================================================
 * Spliced into each deck at top level. The deck drives emf, code0 and code1.
 
-rs    emf   rfx   50 temp=16.85                                         $ source held at 290 K
+rs    emf   rfx   50                                                    $ held at 290 K by the noise bench
 lcoil rfx   rl    100n
 rcoil rl    rfin  8.45                                                  $ coil Q 30 at 403.5 MHz
 cpad  rfin  0     0.15p

@@ -5,29 +5,31 @@
 .subckt bank RFIN CODE0 CODE1 VDD VSS
 
 * fixed trim, sets code 0 near 1.08 pF at RFIN
-xct   RFIN VSS  sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9                  $ trim, recentred after extraction
+xct   RFIN VSS  sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1                  $ trim, recentred after extraction
 
 * branch 0, one unit
-xcu0  RFIN S0   sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1              $ unit 0.51 pF
+xcu0  RFIN S0   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6              $ unit 0.51 pF
 xsw0  S0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4
 + ad={0.145*40*5/4} as={0.145*40*5/4} pd={5*10.29} ps={5*10.29}       $ 18 Ohm on, branch Q near 40
-xpu0  VDD S0 VSS sky130_fd_pr__res_high_po w=0.35 l=85.2               $ 80 kOhm, light shunt on RFIN
+xpu0  VDD S0 VSS sky130_fd_pr__res_high_po w=0.35 l=300.6               $ 280 kOhm, with xpu1 80 kOhm on RFIN
 
 * branch 1, two units
-xcu1a RFIN S1   sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
-xcu1b RFIN S1   sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+xcu1a RFIN S1   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xcu1b RFIN S1   sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xsw1  S1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8
 + ad={0.145*80*9/8} as={0.145*80*9/8} pd={9*10.29} ps={9*10.29}       $ 9 Ohm on, same Q as branch 0
-xpu1  VDD S1 VSS sky130_fd_pr__res_high_po w=0.35 l=85.2
+xpu1  VDD S1 VSS sky130_fd_pr__res_high_po w=0.35 l=149.8              $ 140 kOhm, same time constant as xpu0
 
 * gate drivers, two inverters per bit
+* The last inverter is wide so that the off switch's Cgd sees a low source
+* impedance, which keeps the gate from adding loss at RFIN.
 xn0a  B0 CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp0a  B0 CODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn0b  G0 B0    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp0b  G0 B0    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn0b  G0 B0    VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87  $ 250 Ohm
+xp0b  G0 B0    VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 xn1a  B1 CODE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp1a  B1 CODE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn1b  G1 B1    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xp1b  G1 B1    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1b  G1 B1    VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87
+xp1b  G1 B1    VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87
 
 .ends bank

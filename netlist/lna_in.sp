@@ -7,19 +7,19 @@
 
 * coupling and self-bias
 xcc  RFIN G   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6                $ 4.0 pF, blocks RFIN DC
-xrb  X1   G   VSS sky130_fd_pr__res_high_po w=0.35 l=63.6             $ 60 kOhm, Miller 21 kOhm at G
+xrb  X1   G   VSS sky130_fd_pr__res_high_po w=0.35 l=47.9             $ 45 kOhm, Miller 16 kOhm at G
 
-* transconductor 2g1, 12 mS
-xmn1 X1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=14
-+ ad={0.145*28*15/14} as={0.145*28*15/14} pd={15*2.29} ps={15*2.29}  $ lvt, L for gm*ro near 17
-xmp1 X1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=0.35 nf=14
-+ ad={0.145*56*15/14} as={0.145*56*15/14} pd={15*4.29} ps={15*4.29}  $ P/N 2 puts trip near VDD/2
+* transconductor 2g1, 15.4 mS
+xmn1 X1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 nf=18
++ ad={0.145*36*19/18} as={0.145*36*19/18} pd={19*2.29} ps={19*2.29}  $ lvt, L for gm*ro near 17
+xmp1 X1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=18
++ ad={0.145*72*19/18} as={0.145*72*19/18} pd={19*4.29} ps={19*4.29}  $ P/N 2 puts trip near VDD/2
 
-* load g1, 6 mS, O1 mirrors X1
-xmn2 O1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=7
-+ ad={0.145*14*8/7} as={0.145*14*8/7} pd={8*2.29} ps={8*2.29}
-xmp2 O1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7
-+ ad={0.145*28*8/7} as={0.145*28*8/7} pd={8*4.29} ps={8*4.29}
-xrf  O1 X1 VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*333-59, 20)*5.73/325-0.247}  $ R_f = gr*2/g1
+* load g1, 7.7 mS, O1 mirrors X1
+xmn2 O1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 nf=9
++ ad={0.145*18*10/9} as={0.145*18*10/9} pd={10*2.29} ps={10*2.29}    $ g1 set by NF at ss_hot
+xmp2 O1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=9
++ ad={0.145*36*10/9} as={0.145*36*10/9} pd={10*4.29} ps={10*4.29}
+xrf  O1 X1 VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*260-59, 20)*5.73/325-0.247}  $ R_f = gr*2/g1
 
 .ends lna_in

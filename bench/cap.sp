@@ -1,0 +1,61 @@
+* cap.sp   tank capacitance at RFIN and shunt resistances
+
+.param gr=1 code0=0 code1=0
+.include ../netlist/krabalunfront.sp
+
+vdd   vdd   0     {vdd}
+vc0   code0 0     {code0*vdd}
+vc1   code1 0     {code1*vdd}
+
+* whole front end with pad, driven at RFIN
+vrf   rfin  0     dc 0 ac 1
+cpad  rfin  0     0.15p
+xdut  rfin  code0 code1 outp outn vdd 0 krabalunfront gr={gr}
+xsp   outp  ck    0 sampler
+xsn   outn  ck    0 sampler
+xckn  ck    0     0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckp  ck    0     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* lna_in alone with its real load chain
+vin   ain   0     dc 0 ac 1
+xain  ain   ax1 vdd 0           lna_in  gr={gr}
+xainv ax1 axp axn vdd 0         lna_inv gr={gr}
+xaout axp axn aoutp aoutn vdd 0 lna_out gr={gr}
+xasp  aoutp ck 0 sampler
+xasn  aoutn ck 0 sampler
+
+* bank alone
+vbk   bin   0     dc 0 ac 1
+xbk   bin   code0 code1 vdd 0 bank
+
+.control
+set num_threads=1
+foreach k 0 1 2 3
+  let b0 = $k % 2
+  let b1 = floor($k / 2)
+  alterparam code0 = $&b0
+  alterparam code1 = $&b1
+  reset
+  ac lin 3 320e6 480e6
+  let w = 2*pi*frequency
+  let crf = imag(-i(vrf))/w*1e12
+  if $k = 0
+    let c0 = crf[2]
+    echo c_code0_pf = $&c0
+  end
+  if $k = 3
+    let c3 = crf[0]
+    echo c_code3_pf = $&c3
+  end
+  ac lin 1 403.5e6 403.5e6
+  let rbank = 1/real(-i(vbk))/1000
+  echo code = $k
+  echo rbank_kohm = $&rbank
+  if $k = 0
+    let rin = 1/real(-i(vin))/1000
+    echo rin_kohm = $&rin
+    echo rbank_open_kohm = $&rbank
+  end
+end
+.endc
+.end

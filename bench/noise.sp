@@ -1,0 +1,55 @@
+* noise.sp   noise figure at 403.5 MHz with block shares
+
+.param gr=1 code0=0 code1=0
+.include ../netlist/krabalunfront.sp
+.include fixture.sp
+
+vemf  emf   0     dc 0 ac 1
+vc0   code0 0     {code0*vdd}
+vc1   code1 0     {code1*vdd}
+btemp temp_c 0    v=temper
+
+.control
+set num_threads=1
+
+* code selection, highest .ac gain at 403.5 MHz
+let gbest = -1e9
+let kbest = 0
+foreach k 0 1 2 3
+  let b0 = $k % 2
+  let b1 = floor($k / 2)
+  alterparam code0 = $&b0
+  alterparam code1 = $&b1
+  reset
+  ac lin 1 403.5e6 403.5e6
+  let g = db(v(outp) - v(outn))
+  if g > gbest
+    let gbest = g
+    let kbest = $k
+  end
+end
+let b0 = kbest % 2
+let b1 = floor(kbest / 2)
+alterparam code0 = $&b0
+alterparam code1 = $&b1
+reset
+echo code = $&kbest
+
+* Source at 290 K. ngspice 45 adds tnom to a resistor's instance temp in
+* its noise, so the source is set by dtemp from the circuit temperature.
+op
+let offset = 16.85 - v(temp_c)
+alter rs dtemp = $&offset
+
+ac lin 1 403.5e6 403.5e6
+let gain = db(v(outp) - v(outn))
+echo "rs_ohm = 50" > noise.par
+echo "t_source_k = 290" >> noise.par
+echo "freq_hz = 403.5e6" >> noise.par
+echo "gain_db = $&gain" >> noise.par
+echo "source = rs" >> noise.par
+
+noise v(outp,outn) vemf lin 1 403.5e6 403.5e6 1
+print all > noise.dat
+.endc
+.end

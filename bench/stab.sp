@@ -1,0 +1,46 @@
+* stab.sp   peaking of the active stages from 50 Ohm, no tank
+
+.param gr=1
+
+vemf  emf  0    dc 0 ac 1
+rs    emf  rfin 50
+vdd   vdd  0    {vdd}
+
+xlna_in  rfin x1 vdd 0            lna_in  gr={gr}
+xlna_inv x1 xp xn vdd 0           lna_inv gr={gr}
+xlna_out xp xn outp outn vdd 0    lna_out gr={gr}
+cw_x1    x1   0 15f
+cw_xp    xp   0 10f
+cw_xn    xn   0 10f
+cw_outp  outp 0 20f
+cw_outn  outn 0 20f
+
+* samplers in track, CK held high by a driver
+xsp   outp  ck    0 sampler
+xsn   outn  ck    0 sampler
+xckn  ck    0     0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckp  ck    0     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.control
+set num_threads=1
+ac dec 200 10e6 3e9
+let gd = db(v(outp) - v(outn))
+let gp = db(v(outp))
+let gn = db(v(outn))
+meas ac gd100 find gd at=100e6
+meas ac gp100 find gp at=100e6
+meas ac gn100 find gn at=100e6
+let rd = vecmax(gd) - gd100
+let rp = vecmax(gp) - gp100
+let rn = vecmax(gn) - gn100
+let pk = rd
+if rp > pk
+  let pk = rp
+end
+if rn > pk
+  let pk = rn
+end
+echo gain_100mhz_db = $&gd100
+echo peaking_db = $&pk
+.endc
+.end

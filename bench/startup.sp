@@ -1,0 +1,48 @@
+* startup.sp   settling of self-biased nodes after a supply ramp
+
+.param gr=1
+.include ../netlist/krabalunfront.sp
+
+* fixture with the supply ramped from zero over 100 ns
+rs    emf   rfx   50
+lcoil rfx   rl    100n
+rcoil rl    rfin  8.45
+cpad  rfin  0     0.15p
+vemf  emf   0     dc 0
+xdut  rfin  0 0 outp outn vdd 0 krabalunfront gr={gr}
+xsp   outp  ck    0 sampler
+xsn   outn  ck    0 sampler
+xckn  ck    0     0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xckp  ck    0     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vdd   vdd   0     pwl(0 0 100n {vdd})
+
+.control
+set num_threads=1
+tran 1n 5u uic
+let vfin = v(vdd)[length(v(vdd)) - 1]
+let tol = 0.01*vfin
+
+* last excursion beyond 1% of vdd, over every self-biased node
+let tlast = 0
+foreach n xdut.xlna_in.g xdut.x1 xdut.xlna_in.o1 xdut.xp xdut.xn xdut.xlna_inv.o2 outp outn xdut.xlna_out.o3p xdut.xlna_out.o3n xdut.xbank.s0 xdut.xbank.s1
+  let wave = v($n)
+  let final = wave[length(wave) - 1]
+  let viol = abs(wave - final) gt tol
+  let tn = vecmax(viol*time)
+  echo node $n last $&tn
+  if tn > tlast
+    let tlast = tn
+  end
+end
+let settle = (tlast - 100e-9)*1e6
+if settle < 0
+  let settle = 0
+end
+echo settle_us = $&settle
+
+* supply current over the last 100 ns
+meas tran iavg avg i(vdd) from=4.9u to=5u
+let idd = -iavg*1000
+echo idd_ma = $&idd
+.endc
+.end

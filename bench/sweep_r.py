@@ -1,0 +1,78 @@
+# ==============================================================================
+# sweep_r.py   IIP3 against g*R, two-tone deck per point
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT  = Path(__file__).resolve().parent.parent
+DECK  = ROOT / "bench" / "twotone.sp"
+GR_CI = (1.0, 0.5)
+
+
+def fail(message):
+    print(f"error: {message}")
+    sys.exit(1)
+
+
+def deck_text(gr, header, netlist):
+    """The two-tone deck with its includes spliced in and g*R set."""
+    lines = []
+    for line in DECK.read_text().splitlines():
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            path = (DECK.parent / include.group(1)).resolve()
+            lines.append(path.read_text())
+        elif line.startswith(".param gr="):
+            lines.append(re.sub(r"gr=[0-9.]+", f"gr={gr}", line))
+        else:
+            lines.append(line)
+    body = "\n".join(lines)
+    if f"gr={gr}" not in body:
+        fail("the two-tone deck has no '.param gr=' line")
+    title, rest = body.split("\n", 1)
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
+
+
+def iip3_at(gr, run_dir, header, netlist):
+    folder = run_dir / f"gr_{gr:.2f}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "twotone.sp").write_text(deck_text(gr, header, netlist))
+
+    sim = subprocess.run(["ngspice", "-b", "twotone.sp"], cwd=folder,
+                         capture_output=True, text=True)
+    (folder / "run.log").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0 or re.search(r"^Error", sim.stdout, re.MULTILINE):
+        fail(f"ngspice failed at g*R = {gr}, see {folder / 'run.log'}")
+
+    post = subprocess.run([sys.executable, "-m", "measure.twotone", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder / "post.log").write_text(post.stdout + post.stderr)
+    if post.returncode != 0:
+        fail(f"two-tone measure failed at g*R = {gr}: {post.stdout.strip()} {post.stderr.strip()}")
+    found = re.search(r"^iip3_dbm\s*=\s*(\S+)", post.stdout, re.MULTILINE)
+    if not found:
+        fail(f"no iip3_dbm at g*R = {gr}")
+    return float(found.group(1))
+
+
+def main():
+    header  = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and run_dir):
+        fail("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+
+    points = [float(x) for x in sys.argv[1:]] or list(GR_CI)
+    results = {gr: iip3_at(gr, Path(run_dir), header, netlist) for gr in points}
+    for gr, iip3 in results.items():
+        print(f"iip3_gr_{gr:.2f}_dbm = {iip3:.3f}")
+    if 1.0 in results and 0.5 in results:
+        print(f"iip3_gain_db = {results[1.0] - results[0.5]:.3f}")
+
+
+if __name__ == "__main__":
+    main()

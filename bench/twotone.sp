@@ -1,0 +1,61 @@
+* twotone.sp   source-referred IIP3, tones at 400 and 410 MHz
+
+.param gr=1 code0=0 code1=0 atone=11.25e-3
+.include ../netlist/krabalunfront.sp
+.include fixture.sp
+
+* two tones of -35 dBm available each, 11.25 mV peak EMF
+vemf1 emf   mid   dc 0 ac 1 sin(0 {atone} 400e6)
+vemf2 mid   0     dc 0 sin(0 {atone} 410e6)
+vc0   code0 0     {code0*vdd}
+vc1   code1 0     {code1*vdd}
+
+.control
+set num_threads=1
+
+* code selection, highest .ac gain at 403.5 MHz
+let gbest = -1e9
+let kbest = 0
+foreach k 0 1 2 3
+  let b0 = $k % 2
+  let b1 = floor($k / 2)
+  alterparam code0 = $&b0
+  alterparam code1 = $&b1
+  reset
+  ac lin 1 403.5e6 403.5e6
+  let g = db(v(outp) - v(outn))
+  if g > gbest
+    let gbest = g
+    let kbest = $k
+  end
+end
+let b0 = kbest % 2
+let b1 = floor(kbest / 2)
+alterparam code0 = $&b0
+alterparam code1 = $&b1
+reset
+echo code = $&kbest
+
+* small-signal gain at both tones
+ac lin 11 400e6 410e6
+let gac = db(v(outp) - v(outn))
+let g1 = gac[0]
+let g2 = gac[10]
+echo "f1_hz = 400e6" > twotone.par
+echo "f2_hz = 410e6" >> twotone.par
+echo "emf_v = 11.25e-3" >> twotone.par
+echo "rs_ohm = 50" >> twotone.par
+echo "lead_ns = 50" >> twotone.par
+echo "window_ns = 100" >> twotone.par
+echo "ac_gain1_db = $&g1" >> twotone.par
+echo "ac_gain2_db = $&g2" >> twotone.par
+
+* one beat window after a 50 ns lead-in
+option reltol=1e-5
+save outp outn
+tran 2p 150e-9 0 2p
+linearize v(outp) v(outn)
+let vd = v(outp) - v(outn)
+wrdata twotone.dat vd
+.endc
+.end
