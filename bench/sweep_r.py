@@ -13,6 +13,10 @@ DECK  = ROOT / "bench" / "twotone.sp"
 GR_CI = (1.0, 0.5)
 
 
+class SweepError(Exception):
+    pass
+
+
 def fail(message):
     print(f"error: {message}")
     sys.exit(1)
@@ -46,16 +50,16 @@ def iip3_at(gr, run_dir, header, netlist):
                          capture_output=True, text=True)
     (folder / "run.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0 or re.search(r"^Error", sim.stdout, re.MULTILINE):
-        fail(f"ngspice failed at g*R = {gr}, see {folder / 'run.log'}")
+        raise SweepError(f"ngspice failed, see {folder / 'run.log'}")
 
     post = subprocess.run([sys.executable, "-m", "measure.twotone", str(folder)],
                           cwd=ROOT, capture_output=True, text=True)
     (folder / "post.log").write_text(post.stdout + post.stderr)
     if post.returncode != 0:
-        fail(f"two-tone measure failed at g*R = {gr}: {post.stdout.strip()} {post.stderr.strip()}")
+        raise SweepError(f"two-tone measure failed: {post.stdout.strip()} {post.stderr.strip()}")
     found = re.search(r"^iip3_dbm\s*=\s*(\S+)", post.stdout, re.MULTILINE)
     if not found:
-        fail(f"no iip3_dbm at g*R = {gr}")
+        raise SweepError("no iip3_dbm printed")
     return float(found.group(1))
 
 
@@ -66,10 +70,19 @@ def main():
     if not (header and netlist and run_dir):
         fail("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
 
-    points = [float(x) for x in sys.argv[1:]] or list(GR_CI)
-    results = {gr: iip3_at(gr, Path(run_dir), header, netlist) for gr in points}
-    for gr, iip3 in results.items():
-        print(f"iip3_gr_{gr:.2f}_dbm = {iip3:.3f}")
+    # every point is run and printed, failures too, before the exit code is set
+    points = [float(x) for x in os.environ.get("SWEEP_R_POINTS", "").split()] or list(GR_CI)
+    results, failures = {}, {}
+    for gr in points:
+        try:
+            results[gr] = iip3_at(gr, Path(run_dir), header, netlist)
+            print(f"iip3_gr_{gr:.2f}_dbm = {results[gr]:.3f}")
+        except SweepError as error:
+            failures[gr] = str(error)
+            print(f"failed at g*R = {gr:.2f}: {error}")
+
+    if failures:
+        sys.exit(1)
     if 1.0 in results and 0.5 in results:
         print(f"iip3_gain_db = {results[1.0] - results[0.5]:.3f}")
 

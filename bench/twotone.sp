@@ -1,10 +1,10 @@
 * twotone.sp   source-referred IIP3, tones at 400 and 410 MHz
 
-.param gr=1 code0=0 code1=0 atone=11.25e-3
+.param gr=1 code0=0 code1=0 atone=6.325e-3
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
 
-* two tones of -35 dBm available each, 11.25 mV peak EMF
+* two tones of -40 dBm available each, 6.325 mV peak EMF
 vemf1 emf   mid   dc 0 ac 1 sin(0 {atone} 400e6)
 vemf2 mid   0     dc 0 sin(0 {atone} 410e6)
 vc0   code0 0     {code0*vdd}
@@ -43,17 +43,18 @@ let g1 = gac[0]
 let g2 = gac[10]
 echo "f1_hz = 400e6" > twotone.par
 echo "f2_hz = 410e6" >> twotone.par
-echo "emf_v = 11.25e-3" >> twotone.par
+echo "emf_v = 6.325e-3" >> twotone.par
 echo "rs_ohm = 50" >> twotone.par
-echo "lead_ns = 50" >> twotone.par
+echo "lead_ns = 150" >> twotone.par
 echo "window_ns = 100" >> twotone.par
 echo "ac_gain1_db = $&g1" >> twotone.par
 echo "ac_gain2_db = $&g2" >> twotone.par
 
-* one beat window after a 50 ns lead-in
+* one beat window after a 150 ns lead-in, long enough for the
+* Cc and Rb start-up tail to fall below the IM3 products
 option reltol=1e-5
 save outp outn
-tran 2p 150e-9 0 2p
+tran 2p 250e-9 0 2p
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 wrdata twotone.dat vd

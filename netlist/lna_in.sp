@@ -20,6 +20,6 @@ xmn2 O1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 nf=9
 + ad={0.145*18*10/9} as={0.145*18*10/9} pd={10*2.29} ps={10*2.29}    $ g1 set by NF at ss_hot
 xmp2 O1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=9
 + ad={0.145*36*10/9} as={0.145*36*10/9} pd={10*4.29} ps={10*4.29}
-xrf  O1 X1 VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*260-59, 20)*5.73/325-0.247}  $ R_f = gr*2/g1
+xrf  O1 X1 VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*277-59, 20)*5.73/325-0.247}  $ R_f = gr*2/(g1 - gds1)
 
 .ends lna_in

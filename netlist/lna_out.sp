@@ -13,7 +13,7 @@ xmn2p O3P OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=5
 + ad={0.145*10*6/5} as={0.145*10*6/5} pd={6*2.29} ps={6*2.29}        $ g3, 4.3 mS, sets output pole
 xmp2p O3P OUTP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5
 + ad={0.145*20*6/5} as={0.145*20*6/5} pd={6*4.29} ps={6*4.29}
-xrfp  O3P OUTP VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*465-59, 20)*5.73/325-0.247}  $ R_f = gr*2/g3
+xrfp  O3P OUTP VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*497-59, 20)*5.73/325-0.247}  $ R_f = gr*2/(g3 - gds3)
 
 * N half, matched to P
 xmn1n OUTN XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 nf=10
@@ -24,6 +24,6 @@ xmn2n O3N OUTN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 nf=5
 + ad={0.145*10*6/5} as={0.145*10*6/5} pd={6*2.29} ps={6*2.29}
 xmp2n O3N OUTN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=5
 + ad={0.145*20*6/5} as={0.145*20*6/5} pd={6*4.29} ps={6*4.29}
-xrfn  O3N OUTN VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*465-59, 20)*5.73/325-0.247}
+xrfn  O3N OUTN VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*497-59, 20)*5.73/325-0.247}
 
 .ends lna_out
