@@ -40,6 +40,7 @@ foreach k 0 1 2 3
   let fmhz = fpk/1e6
   echo peak_mhz = $&fmhz
   let below = gpk - gdb[170,330]
+  wrdata gain_code$k gdb
   echo h3_rejection_db = $&h3
 end
 

@@ -7,7 +7,7 @@
 
 * coupling and self-bias
 xcc  RFIN G   sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6                $ 4.0 pF, blocks RFIN DC
-xrb  X1   G   VSS sky130_fd_pr__res_high_po w=0.35 l=47.9             $ 45 kOhm, Miller 16 kOhm at G
+xrb  X1   G   VSS sky130_fd_pr__res_high_po w=0.35 l=47.9             $ 48 kOhm, Miller 17 kOhm at G
 
 * transconductor 2g1, 15.4 mS
 xmn1 X1 G VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 nf=18
