@@ -1,8 +1,13 @@
+krabalunfront ac bench
+* ==============================================================================
 * ac.sp   peak gain, coverage and H3 rejection per code
+* ==============================================================================
 
 .param gr=1 code0=0 code1=0
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
+
+vdd   vdd   0     {vdd}
 
 vemf  emf   0     dc 0 ac 1
 vc0   code0 0     {code0*vdd}

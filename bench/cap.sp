@@ -1,4 +1,7 @@
+krabalunfront cap bench
+* ==============================================================================
 * cap.sp   tank capacitance at RFIN and shunt resistances
+* ==============================================================================
 
 .param gr=1 code0=0 code1=0
 .include ../netlist/krabalunfront.sp
@@ -11,10 +14,7 @@ vc1   code1 0     {code1*vdd}
 vrf   rfin  0     dc 0 ac 1
 cpad  rfin  0     0.15p
 xdut  rfin  code0 code1 outp outn vdd 0 krabalunfront gr={gr}
-xsp   outp  ck    0 sampler
-xsn   outn  ck    0 sampler
-xckn  ck    0     0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckp  ck    0     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include samplers.sp
 
 * lna_in alone with its real load chain
 vin   ain   0     dc 0 ac 1

@@ -1,8 +1,13 @@
+krabalunfront func bench
+* ==============================================================================
 * func.sp   transient gain of a -60 dBm tone at 403.5 MHz
+* ==============================================================================
 
 .param gr=1 code0=0 code1=0 ftone=403.5e6 atone=632.5e-6
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
+
+vdd   vdd   0     {vdd}
 
 * -60 dBm available from 50 Ohm is 632.5 uV peak EMF
 vemf  emf   0     dc 0 ac 1 sin(0 {atone} {ftone})
@@ -13,27 +18,7 @@ vc1   code1 0     {code1*vdd}
 set num_threads=1
 
 * code selection, highest .ac gain at 403.5 MHz
-let gbest = -1e9
-let kbest = 0
-foreach k 0 1 2 3
-  let b0 = $k % 2
-  let b1 = floor($k / 2)
-  alterparam code0 = $&b0
-  alterparam code1 = $&b1
-  reset
-  ac lin 1 403.5e6 403.5e6
-  let g = db(v(outp) - v(outn))
-  if g > gbest
-    let gbest = g
-    let kbest = $k
-  end
-end
-let b0 = kbest % 2
-let b1 = floor(kbest / 2)
-alterparam code0 = $&b0
-alterparam code1 = $&b1
-reset
-echo code = $&kbest
+.include select_code.sp
 echo ac_gain_db = $&gbest
 
 * 40 periods after a 50 ns lead-in

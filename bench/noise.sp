@@ -1,8 +1,13 @@
+krabalunfront noise bench
+* ==============================================================================
 * noise.sp   noise figure at 403.5 MHz with block shares
+* ==============================================================================
 
 .param gr=1 code0=0 code1=0
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
+
+vdd   vdd   0     {vdd}
 
 vemf  emf   0     dc 0 ac 1
 vc0   code0 0     {code0*vdd}
@@ -13,27 +18,7 @@ btemp temp_c 0    v=temper
 set num_threads=1
 
 * code selection, highest .ac gain at 403.5 MHz
-let gbest = -1e9
-let kbest = 0
-foreach k 0 1 2 3
-  let b0 = $k % 2
-  let b1 = floor($k / 2)
-  alterparam code0 = $&b0
-  alterparam code1 = $&b1
-  reset
-  ac lin 1 403.5e6 403.5e6
-  let g = db(v(outp) - v(outn))
-  if g > gbest
-    let gbest = g
-    let kbest = $k
-  end
-end
-let b0 = kbest % 2
-let b1 = floor(kbest / 2)
-alterparam code0 = $&b0
-alterparam code1 = $&b1
-reset
-echo code = $&kbest
+.include select_code.sp
 
 * Source at 290 K. ngspice 45 adds tnom to a resistor's instance temp in
 * its noise, so the source is set by dtemp from the circuit temperature.

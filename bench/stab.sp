@@ -1,4 +1,7 @@
+krabalunfront stab bench
+* ==============================================================================
 * stab.sp   peaking of the active stages from 50 Ohm, no tank
+* ==============================================================================
 
 .param gr=1
 
@@ -15,11 +18,7 @@ cw_xn    xn   0 10f
 cw_outp  outp 0 20f
 cw_outn  outn 0 20f
 
-* samplers in track, CK held high by a driver
-xsp   outp  ck    0 sampler
-xsn   outn  ck    0 sampler
-xckn  ck    0     0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckp  ck    0     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.include samplers.sp
 
 .control
 set num_threads=1

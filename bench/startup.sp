@@ -1,19 +1,17 @@
+krabalunfront startup bench
+* ==============================================================================
 * startup.sp   settling of self-biased nodes after a supply ramp
+* ==============================================================================
 
 .param gr=1
 .include ../netlist/krabalunfront.sp
 
 * fixture with the supply ramped from zero over 100 ns
-rs    emf   rfx   50
-lcoil rfx   rl    100n
-rcoil rl    rfin  8.45
-cpad  rfin  0     0.15p
+.include fixture.sp
+
 vemf  emf   0     dc 0
-xdut  rfin  0 0 outp outn vdd 0 krabalunfront gr={gr}
-xsp   outp  ck    0 sampler
-xsn   outn  ck    0 sampler
-xckn  ck    0     0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xckp  ck    0     vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vc0   code0 0     dc 0
+vc1   code1 0     dc 0
 vdd   vdd   0     pwl(0 0 100n {vdd})
 
 .control

@@ -1,8 +1,13 @@
+krabalunfront twotone bench
+* ==============================================================================
 * twotone.sp   source-referred IIP3, tones at 400 and 410 MHz
+* ==============================================================================
 
 .param gr=1 code0=0 code1=0 atone=6.325e-3
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
+
+vdd   vdd   0     {vdd}
 
 * two tones of -40 dBm available each, 6.325 mV peak EMF
 vemf1 emf   mid   dc 0 ac 1 sin(0 {atone} 400e6)
@@ -14,27 +19,7 @@ vc1   code1 0     {code1*vdd}
 set num_threads=1
 
 * code selection, highest .ac gain at 403.5 MHz
-let gbest = -1e9
-let kbest = 0
-foreach k 0 1 2 3
-  let b0 = $k % 2
-  let b1 = floor($k / 2)
-  alterparam code0 = $&b0
-  alterparam code1 = $&b1
-  reset
-  ac lin 1 403.5e6 403.5e6
-  let g = db(v(outp) - v(outn))
-  if g > gbest
-    let gbest = g
-    let kbest = $k
-  end
-end
-let b0 = kbest % 2
-let b1 = floor(kbest / 2)
-alterparam code0 = $&b0
-alterparam code1 = $&b1
-reset
-echo code = $&kbest
+.include select_code.sp
 
 * small-signal gain at both tones
 ac lin 11 400e6 410e6

@@ -135,13 +135,9 @@ def test_missing_key(tmp_path, key):
     ("noise.dat", "onoise_spectrum", "onoise_spectrum = 1.000000e-09,0.000000e+00"),
     ("noise.dat", "frequency", "Index   frequency       onoise_spectrum"),
 ])
-def test_garbled_line(tmp_path, name, start, line):
+def test_garbled_line(tmp_path, replace_line, name, start, line):
     write_case(tmp_path)
-    path = tmp_path / name
-    lines = path.read_text().splitlines()
-    index = next(index for index, text in enumerate(lines) if text.startswith(start))
-    lines[index] = line
-    path.write_text("\n".join(lines) + "\n")
+    replace_line(tmp_path / name, start, line)
     with pytest.raises(MeasureError, match="line"):
         measure(tmp_path)
 

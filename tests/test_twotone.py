@@ -161,13 +161,9 @@ def test_missing_key(tmp_path):
     ("twotone.par", "emf_v", "emf_v = nan"),
     ("twotone.dat", " 1.00000000e-09", " 1.00000000e-09  abc"),
 ])
-def test_garbled_line(tmp_path, name, start, line):
+def test_garbled_line(tmp_path, replace_line, name, start, line):
     cubic_case(tmp_path)
-    path = tmp_path / name
-    lines = path.read_text().splitlines()
-    index = next(index for index, text in enumerate(lines) if text.startswith(start))
-    lines[index] = line
-    path.write_text("\n".join(lines) + "\n")
+    replace_line(tmp_path / name, start, line)
     with pytest.raises(MeasureError, match="line"):
         measure(tmp_path)
 
