@@ -22,21 +22,21 @@ def fail(message):
     sys.exit(1)
 
 
+def spliced(path):
+    """A deck's text with every .include inlined, nested ones too."""
+    lines = []
+    for line in path.read_text().splitlines():
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        lines.append(spliced((path.parent / include.group(1)).resolve()) if include else line)
+    return "\n".join(lines)
+
+
 def deck_text(gr, header, netlist):
     """The two-tone deck with its includes spliced in and g*R set."""
-    lines = []
-    for line in DECK.read_text().splitlines():
-        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if include:
-            path = (DECK.parent / include.group(1)).resolve()
-            lines.append(path.read_text())
-        elif line.startswith(".param gr="):
-            lines.append(re.sub(r"gr=[0-9.]+", f"gr={gr}", line))
-        else:
-            lines.append(line)
-    body = "\n".join(lines)
-    if f"gr={gr}" not in body:
-        fail("the two-tone deck has no '.param gr=' line")
+    body = spliced(DECK)
+    body, count = re.subn(r"^(\.param gr=)[0-9.]+", rf"\g<1>{gr}", body, flags=re.MULTILINE)
+    if count != 1:
+        fail("the two-tone deck has no single '.param gr=' line")
     title, rest = body.split("\n", 1)
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}\n"
 
