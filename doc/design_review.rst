@@ -65,7 +65,7 @@ The findings are listed below, most severe first.
      - About 45 CPU-minutes of benches against a 30 minute CI aim.
      - risks the CI time budget
      - Transients save only the outputs; two-tone runs are one 100 ns window after a 150 ns lead-in; all corners and seeds run side by side.
-     - CI wall time printed by .ci/run; a whole ``signoff run`` took under a minute on 8 cores.
+     - CI wall time printed by .ci/run: 64 s for the whole of .ci/run on 8 cores, in a fresh clone.
    * - R1
      - Only the leaves get layouts and configurations, so a core whose wiring swaps RFIN and X1, leaves a supply open or shorts XP to XN passes every check.
      - a dead core could sign off once drawn

@@ -4,9 +4,22 @@ Each failure met while designing krabalunfront is listed with its cause and fix.
 
 ## 1 Standard-Vt inverters collapse at ss_cold
 
-A self-biased unit inverter of nfet_01v8 and pfet_01v8 (W 4 and 8 um, L 0.18 um) gave 1.22 mS at 0.056 mA at tt but 0.13 mS at 0.003 mA at ss, 1.62 V, -20 C (single .op runs of one inverter). At 1.62 V the trip point sits near both thresholds, so the devices run in weak inversion and gm follows the current down by a factor of 9. The plan's 7 mS/mA and gm*ro of 10 assumed stronger inversion.
+One self-biased unit inverter was simulated at each corner before sizing (single .op runs, input tied to output through 1 GOhm). The results are listed below, with total N plus P transconductance and supply current.
 
-Fix: nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um. The same unit then gives 1.71 mS at 0.21 mA at tt (8.0 mS/mA, gm*ro 17) and 1.16 to 2.42 mS over the four corners. The plan named standard-Vt devices; the datasheet's port table records the change.
+| devices | corner | gm (mS) | current (mA) | gm/I (mS/mA) | gm*ro |
+|---|---|---|---|---|---|
+| nfet_01v8 4 um, pfet_01v8 8 um, L 0.18 um | tt | 1.22 | 0.056 | 21.7 | 27 |
+| same | ss_hot | 0.61 | 0.025 | 24.8 | 34 |
+| same | ss_cold | 0.13 | 0.003 | 42.4 | 33 |
+| same | ff_cold | 2.11 | 0.128 | 16.5 | 20 |
+| nfet_01v8_lvt 4 um, pfet_01v8_lvt 8 um, L 0.35 um | tt | 1.71 | 0.213 | 8.0 | 17 |
+| same | ss_hot | 1.16 | 0.119 | 9.7 | 18 |
+| same | ss_cold | 1.24 | 0.085 | 14.7 | 22 |
+| same | ff_cold | 2.42 | 0.366 | 6.6 | 15 |
+
+At 1.62 V the standard-Vt trip point sits near both thresholds, so the devices run in weak inversion and gm follows the current down by a factor of 9 at ss_cold. The plan's 7 mS/mA and gm*ro of 10 assumed stronger inversion. Its estimate of gm at ss_hot, 0.6 to 0.7 of tt, holds for the lvt unit (0.68).
+
+Fix: nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um, which keep gm within 0.68 to 1.42 of tt. The plan named standard-Vt devices; the datasheet's port table records the change.
 
 ## 2 Tank peaks too high in the first bank
 
