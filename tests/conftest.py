@@ -1,5 +1,5 @@
 # ==============================================================================
-# conftest.py   shared helpers of the measurement tests
+# conftest.py   shared fixtures of the measurement tests
 # ==============================================================================
 
 import pytest
