@@ -4,6 +4,7 @@ krabalunfront twotone bench
 * ==============================================================================
 
 .param gr=1 code0=0 code1=0 atone=6.325e-3
+.csparam emf_peak = {atone}
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
 
@@ -28,7 +29,7 @@ let g1 = gac[0]
 let g2 = gac[10]
 echo "f1_hz = 400e6" > twotone.par
 echo "f2_hz = 410e6" >> twotone.par
-echo "emf_v = 6.325e-3" >> twotone.par
+echo "emf_v = $&emf_peak" >> twotone.par
 echo "rs_ohm = 50" >> twotone.par
 echo "lead_ns = 150" >> twotone.par
 echo "window_ns = 100" >> twotone.par

@@ -54,12 +54,12 @@ The findings are listed below, most severe first.
    * - DR7
      - gm*ro of 5 to 6 in place of 10 pulls each 2g into g stage toward 1.66 and code 3 near 22 dB at ss_hot.
      - risks the gain_peak row
-     - L = 0.35 um lvt inverters, measured gm*ro of 16.5 in lna_in's load at tt.
+     - L = 0.35 um lvt inverters, measured gm*ro of 16.5 in lna_in's load (.op at tt, schematic).
      - .op of one unit inverter at four corners and of each stage at tt (Design failures, section 1); gain_peak at least 24.1 dB.
    * - DR8
      - R_d C_bal matched at tt leaves a one-sided residual of 1.9 to 2.9 deg at the ss corners.
      - risks the phase row under mismatch
-     - C_bal of 0.13 pF puts the residual at -0.9 to +1.2 deg over the corners without mismatch.
+     - C_bal of 0.13 pF puts the residual at -0.9 to +1.2 deg over the corners without mismatch (balun bench with ``--samples 0``, schematic).
      - balun with 30 seeds at every corner (2.23 deg worst, ss_cold).
    * - DR9
      - About 45 CPU-minutes of benches against a 30 minute CI aim.

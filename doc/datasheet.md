@@ -4,7 +4,7 @@ Tunable LC pre-filter and inverter balun LNA, 320 to 480 MHz, SKY130, 1.8 V.
 
 ## 1 Description
 
-krabalunfront takes a single-ended antenna signal through an off-chip 100 nH coil (Q of 30) into an on-chip bank of MIM capacitors. The coil and the bank form a series LC low-pass tank, whose voltage peak gives 11 to 13 dB of passive pre-gain and whose roll-off rejects the third harmonic of the downconverter's LO. A 2-bit code moves the peak from 309 to 478 MHz in four steps. A chain of self-biased inverter stages then converts the tank voltage into a differential signal at OUTP and OUTN, which drive the 0.5 pF sampling capacitors of an RF-sampling downconverter.
+krabalunfront takes a single-ended antenna signal through an off-chip 100 nH coil (Q of 30) into an on-chip bank of MIM capacitors. The coil and the bank form a series LC low-pass tank, whose voltage peak gives passive pre-gain and whose roll-off rejects the third harmonic of the downconverter's LO. A 2-bit code moves the peak from 309 to 478 MHz in four steps (ac bench at tt, schematic). A chain of self-biased inverter stages then converts the tank voltage into a differential signal at OUTP and OUTN, which drive the 0.5 pF sampling capacitors of an RF-sampling downconverter.
 
 Every gain stage is a transconductor inverter driving the input X of a load inverter of strength g. The load's feedback resistor R_f runs from its output O back to X. The load therefore presents a conductance g at X whatever R_f is, and the stage gain is -g_tc/g. With R_f = 2/g (g*R = 1 in the terms of A 300-800 MHz tunable LC filter and linearized inverter balun LNA for a low-noise harmonic-rejection RF-sampling receiver, section IV), O mirrors X, both inverters of the stage swing through the same trajectory and their third-order currents partly cancel.
 
@@ -22,7 +22,7 @@ The pins of the top cell krabalunfront are listed below.
 
 ## 3 Blocks
 
-The blocks and their main sizes are listed below. Every inverter uses nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um with P/N width ratio 2, in units of 2 um (N) and 4 um (P). One unit gives 0.86 mS of N plus P transconductance at 0.107 mA at tt.
+The blocks and their main sizes are listed below. Every inverter uses nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um with P/N width ratio 2, in units of 2 um (N) and 4 um (P). One unit gives 0.86 mS of N plus P transconductance at 0.107 mA at tt (.op of one unit inverter, schematic, Design failures section 1).
 
 | block | contents | main values |
 |---|---|---|
@@ -32,7 +32,7 @@ The blocks and their main sizes are listed below. Every inverter uses nfet_01v8_
 | lna_out | two matched halves, 2g3 into g3 each | g3 4.3 mS, R_f 497 Ohm |
 | sampler | bench load, nfet_01v8_lvt in track and 0.5 pF MIM | switch 60 um |
 
-Each R_f is 2/(g - gds) of its own load inverter, from the operating point at tt (g1 7.70 mS with gds 0.47 mS, g2 5.99 mS with 0.36 mS, g3 4.28 mS with 0.26 mS). The gds term makes O mirror X exactly. The IIP3 peak of the g*R sweep still lies near g*R = 1.1 (IIP3 against g*R, the record of `make sweep-r`), so a further trim of R_f by about 10% is open.
+Each R_f is 2/(g - gds) of its own load inverter, from an .op of the whole front end at tt on the schematic (g1 7.70 mS with gds 0.47 mS, g2 5.99 mS with 0.36 mS, g3 4.28 mS with 0.26 mS). The gds term makes O mirror X exactly. The IIP3 peak of the g*R sweep still lies near g*R = 1.1 (IIP3 against g*R, the record of `make sweep-r`), so a further trim of R_f by about 10% is open.
 
 ## 4 Performance
 
@@ -76,7 +76,7 @@ The changes from the reference design (A 300-800 MHz tunable LC filter and linea
 | supply | 65 nm core supply | 1.8 V, 1.62 to 1.98 V | SKY130 1.8 V devices |
 | devices and P/N sizing | 65 nm inverters | lvt N and P at L = 0.35 um, P/N width 2 | standard-Vt inverters at 1.62 V and -20 C lose 90% of their gm near threshold; lvt keeps gm within 0.68 to 1.42 of tt, and P/N 2 puts the trip point at 0.91 V |
 | feedback resistors | R = 1/g, 2R for g | R_f = 2/(g - gds) per stage, res_high_po | gm*ro is near 17, so the load's own gds shifts the mirror condition by 6% |
-| phase balance | suggested capacitor at the direct path | R_d of 167 Ohm into C_bal of 0.13 pF on XP | delays XP by the unit stage's pole, residual -0.9 to +1.2 deg over corners without mismatch |
+| phase balance | suggested capacitor at the direct path | R_d of 167 Ohm into C_bal of 0.13 pF on XP | delays XP by the unit stage's pole, residual -0.9 to +1.2 deg over corners without mismatch (balun bench with `--samples 0`, schematic) |
 | tank capacitors | 0.5 and 1.2 pF, MOS switched | 2-bit bank of equal 0.50 pF MIM units, lvt switches, res_high_po pull-ups to VDD | equal units keep the binary steps even and the coverage near 2 dB; the pull-ups reverse-bias the off switch |
 
 ## 6 Measurement
