@@ -5,7 +5,7 @@ krabalunfront plan review
 1 Scope
 =======
 
-The plan of krabalunfront was reviewed against the specification before design work, by readings that had no part in writing it and that worked concrete cases by hand. A second reading of the plan added the case R1. A further reading took the plan for the drawn core, together with the first circuit's netlists, benches and sign-off run, and gave DR10 to DR16. Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it. Figures in section 2 are from ``signoff run signoff/krabalunfront.toml`` on the schematic of the first circuit, and those in section 3 from the same command with the core extracted, unless a row says otherwise. The current figures of every row are in the krabalunfront datasheet, section 4.
+The plan of krabalunfront was reviewed against the specification before design work, by readings that had no part in writing it and that worked concrete cases by hand. A second reading of the plan added the case R1. A further reading took the plan for the drawn core, together with the first circuit's netlists, benches and sign-off run, and gave DR10 to DR16. The phase balance was changed for corners that cross the locked ones, and a last reading of that change gave DR18 (section 4). Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it. Figures in section 2 are from ``signoff run signoff/krabalunfront.toml`` on the schematic of the first circuit, and those in section 3 from the same command with the core extracted, unless a row says otherwise. The current figures of every row are in the krabalunfront datasheet, section 4.
 
 2 Findings
 ==========
@@ -95,7 +95,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - With the core simulated from its GDS, a fault patched into a netlist alone changes nothing that is simulated, so the C_bal fault would be missed.
      - CI failure, a fault that cannot work
      - Each circuit fault is one slip made in the netlist and in layout/core.tcl alike, with ``make gds`` as its build, so LVS still matches and only the row moves.
-     - the C_bal fault (29.9 um for 9.9 um) fails the phase row with the core extracted, and the load fault (lna_out's loads twice as wide) fails the model's own peak-gain row, because the model is fitted from the patched, extracted core.
+     - the C_bal fault (its gate capacitors 1.5 um long for 0.5 um) fails the phase row with the core extracted, and the load fault (lna_out's loads twice as wide) fails the model's own peak-gain row, because the model is fitted from the patched, extracted core.
    * - DR12
      - IIP3 moves from -5.0 to -10.8 dBm between tones of -45 and -35 dBm, so a cubic-only model overstates linearity at high input.
      - false record in the datasheet
@@ -109,7 +109,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
    * - DR14
      - Unit bottom plates on the switch nodes raise code 0 alone by about 16 fF and leave 14 fF of the 1.40 pF span for all wiring.
      - risk to the 1.1 and 2.5 pF of the tank
-     - The units are turned so that their bottom plates are on RFIN, Cc's bottom plate stays on G, and the trim's and C_bal's on VSS. The trim was re-centred on the extracted core (17.1 to 15.0 um).
+     - The units are turned so that their bottom plates are on RFIN, Cc's bottom plate stays on G, and the trim's on VSS. The trim was re-centred on the extracted core (17.1 to 15.0 um).
      - cap bench at tt, extracted: code 0 1.058 pF, code 3 2.527 pF, span 1.469 pF.
    * - DR15
      - Nothing showed the output settling, or the switch nodes recovering, when the code changes during reception.
@@ -121,4 +121,31 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - a user's surprise, no row
      - The README and the datasheet give the current at every corner. A bias that holds g*R and current over corners is later work.
      - startup bench at every corner, extracted.
+
+4 Review of the phase balance over crossed corners
+===================================================
+
+The first crossed run put every bench at corners that cross the locked ones within the specification's ranges, and the phase row failed there (DR17). The change made for it, a transmission gate beside R_d, was then reviewed by one further reading with no part in it, which worked on the schematic over 135 corners (process tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, -20, 27 and 85 C, R and C nominal, high or low) with 30 to 200 mismatch seeds. It gave DR18. The gate capacitor that fixes DR18 has had no reading of its own, and the grid and seeded runs named below cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR17
+     - R_d is a resistor and C_bal a MIM, while the XN pole they must match follows g2. At ss, 1.62 V, 85 C with low R and C the phase error reads 4.9 degrees without mismatch and 6.1 degrees over 30 seeds (extracted), and the supply alone moves it by 3.9 degrees at ss and -20 C.
+     - blocks the phase row at a crossed corner
+     - A transmission gate of lvt devices at the inverters' L and finger widths (12 and 24 um) in parallel with R_d (274 Ohm), so that about half of the conductance follows g2. ss_hot_low is added to the sign-off corners, with the project row phase_crossed holding the phase there over 30 seeds.
+     - row phase_crossed at ss_hot_low; ``make crossed`` at fourteen further corners (doc/crossed.md).
+   * - DR18
+     - With the gate and a MIM C_bal, fs at 1.62 V and -20 C with high R and C reads -5.46 degrees over 30 seeds on the schematic, the view that the specification names for this row, and 9 of 200 seeds fail. The MIM corner still moves the error by about 1 degree, and the schematic sits 0.7 degrees below the extracted core.
+     - blocks the phase row at a crossed corner
+     - C_bal becomes the gate capacitance of an lvt N and P pair (16 um each, L = 0.5 um, 0.12 pF at tt), which follows the oxide of the lna_out inputs instead of the MIM corner, and is centred between the schematic and the extracted core.
+     - balun at the 135 corners without mismatch: -1.84 to 1.80 degrees on the schematic and -1.39 to 2.72 degrees extracted; 30 seeds at the ten corners at either end, both views: worst -3.54 degrees (schematic, fs, 1.62 V, -20 C, high R and C) and 3.59 degrees (extracted, ss, 1.62 V, 85 C, low R and C).
+
+The review found the gate sound in every other case that it worked. At the corners of least overdrive the gate's weak device is carried by its complement, IIP3 at -40 dBm tones moves by at most 0.1 dB at 1.62 V (0.6 dB at tt, where it is highest), NF rises by at most 0.02 dB, peak gain falls by at most 0.25 dB, peaking stays at 0.30 dB, start-up stays at 0.88 us at ss and -20 C, the gate carries no DC current, and no gate device sees more than 1.08 V across its oxide at 1.98 V.
 

@@ -142,10 +142,11 @@ proc gatex {x p nf j} { return [expr {$x + ($j - ($nf - 1) / 2.0) * $p}] }
 # a gate bar over the top pads, 0.5 um tall on metal2 so that a via2 fits over
 # the ring. Where the pads alternate, the bottom bar is strapped the same way
 # and returned as GB, and the caller must join it to G. The ring joins the
-# source bus, so the body is the source. Returns a dict of the centre, the
-# ring's centre lines and every bus as x1 x2 y1 y2.
+# source bus, so the body is the source, unless tie is 0 and the caller ties
+# the ring itself. Returns a dict of the centre, the ring's centre lines and
+# every bus as x1 x2 y1 y2.
 
-proc mos {type name x y w l nf {order {S D}}} {
+proc mos {type name x y w l nf {order {S D}} {tie 1}} {
     device sky130_fd_pr__$type $name $x $y w $w l $l nf $nf \
         topc 1 botc 1 viagl 100 viagr 100
     select cell $name
@@ -180,8 +181,10 @@ proc mos {type name x y w l nf {order {S D}}} {
 
     # source bus, tied to the ring on both sides
     rect metal2 [expr {$xl - 0.13}] [lindex $sy 0] [expr {$xr + 0.13}] [lindex $sy 1]
-    foreach rxx [list $xl $xr] {
-        via1 [expr {$rxx - 0.13}] [expr {[lindex $sy 0] + 0.03}] [expr {$rxx + 0.13}] [expr {[lindex $sy 1] - 0.03}]
+    if {$tie} {
+        foreach rxx [list $xl $xr] {
+            via1 [expr {$rxx - 0.13}] [expr {[lindex $sy 0] + 0.03}] [expr {$rxx + 0.13}] [expr {[lindex $sy 1] - 0.03}]
+        }
     }
 
     # drain bus
@@ -678,9 +681,11 @@ proc draw_lna_in {} {
 # ------------------------------------------------------------------------------
 # Leaf: lna_inv
 # ------------------------------------------------------------------------------
-# C_bal sits on the VSS rail at the left with R_d above it. The two inverters
-# stand side by side in the same orientation, N row on the VSS rail and P row
-# under the VDD rail, and R_f follows them. XP and XN run as a pair of metal2
+# R_d stands at the left edge. C_bal, as an N and a P gate capacitor, and the
+# transmission gate beside R_d take a column each, N near the VSS rail and P
+# under the VDD rail. The two inverters stand side by side in the same
+# orientation, N row on the VSS rail and P row under the VDD rail, and R_f
+# follows them. XP and XN run as a pair of metal2
 # tracks through the channel between the rows, from the unit stage's drain
 # onwards over the same devices, and turn up to metal3 pins together.
 
@@ -690,30 +695,37 @@ proc draw_lna_inv {} {
 
     set edge   2.5
     set rail   2.0
-    set height 16.4
+    set height 18.4
     set track  0.3
     set ybase  0.5
+    set pbase  [expr {$height - 6.0}]
 
-    # C_bal, bottom plate merged with the VSS rail
-    set xc $edge
-    device sky130_fd_pr__cap_mim_m3_1 xcb $xc 0 w 9.9 l 8
-    select cell xcb
-    set bb [box values]
-    set capx2 [expr {[lindex $bb 2] / 200.0}]
-    set capy2 [expr {[lindex $bb 3] / 200.0}]
+    # R_d at the left edge, X1 at the top end and XP at the bottom end
+    set rd [res xrd $edge 2.5 5.73 3.55]
 
-    # R_d over C_bal, X1 at the top end and XP at the bottom end
-    set rd [res xrd $edge 9.0 5.73 1.65]
+    # C_bal as gate capacitance, N on the VSS rail and P under the VDD rail
+    set xc [expr {[dict get $rd xr] + 1.6}]
+    set lc 0.5
+    set cn [mos nfet_01v8_lvt xcn $xc $ybase 4 $lc 4 {S D}]
+    set cp [mos pfet_01v8_lvt xcp $xc $pbase 4 $lc 4 {S D}]
+
+    # transmission gate, rings tied below, N raised so that no via of its
+    # buses lands on the VSS rail
+    set xt [expr {[dict get $cn xr] + 2.64}]
+    set nfn 6
+    set nfp 6
+    set tn [mos nfet_01v8_lvt xtn $xt 2.2 2 0.35 $nfn {D S} 0]
+    set tp [mos pfet_01v8_lvt xtp [expr {$xt + ($nfn - $nfp) * [pitch pfet_01v8_lvt 0.35 $nfp] / 2.0}] $pbase 4 0.35 $nfp {S D} 0]
 
     # inverters, same orientation
-    set x1 [expr {$capx2 + 2.64}]
-    set pbase [expr {$height - 6.0}]
+    set x1 [expr {[dict get $tn xr] + 2.4}]
     set mn1 [mos nfet_01v8_lvt xmn1 $x1 $ybase 2 0.35 7 {S D}]
     set mp1 [mos pfet_01v8_lvt xmp1 $x1 $pbase 4 0.35 7 {D S}]
     set x2 [expr {[dict get $mn1 xr] + 1.2}]
     set mn2 [mos nfet_01v8_lvt xmn2 $x2 $ybase 2 0.35 7 {S D}]
     set mp2 [mos pfet_01v8_lvt xmp2 $x2 $pbase 4 0.35 7 {D S}]
     rect nwell [dict get $mp1 xr] [expr {[dict get $mp1 yb] - 0.265}] [dict get $mp2 xl] [expr {[dict get $mp1 yt] + 0.265}]
+    rect nwell [dict get $tp xr] [expr {[dict get $tp yb] - 0.265}] [dict get $mp1 xl] [expr {[dict get $tp yt] + 0.265}]
 
     # R_f, body under both tracks
     set rf [res xrf [expr {[dict get $mn2 xr] + 1.2}] 1.2 5.73 [expr {(355 - 59) * 5.73 / 325 - 0.247}]]
@@ -725,13 +737,12 @@ proc draw_lna_inv {} {
     set yxn  [expr {$ymid + 1.0}]
     set xend [expr {$width - 2.3}]
 
-    # supply rails, split where C_bal's plate carries VSS
-    rect metal3 0 0 [expr {$xc + 0.1}] $rail
-    rect metal3 [expr {$capx2 - 0.1}] 0 $width $rail
+    # supply rails
+    rect metal3 0 0 $width $rail
     rect metal3 0 [expr {$height - $rail}] $width $height
 
     # sources and rings to the rails
-    foreach d [list $mn1 $mn2 $mp1 $mp2] ry [list 1.6 1.6 [expr {$height - 1.6}] [expr {$height - 1.6}]] {
+    foreach d [list $mn1 $mn2 $mp1 $mp2 $cn] ry [list 1.6 1.6 [expr {$height - 1.6}] [expr {$height - 1.6}] 1.6] {
         lassign [dict get $d S] sx1 sx2
         for {set x [expr {$sx1 + 0.3}]} {$x < $sx2 - 0.2} {set x [expr {$x + 0.8}]} {
             stack $x $ry metal2 metal3
@@ -740,20 +751,27 @@ proc draw_lna_inv {} {
     stack [dict get $rf xl] [expr {[dict get $rf yb] + 0.6}] metal1 metal3
     wire metal3 0.4 [dict get $rf xl] [expr {[dict get $rf yb] + 0.6}] [dict get $rf xl] [expr {$rail / 2.0}]
 
-    # R_d's ring reaches the rail on metal2 outside C_bal, because metal3 of
-    # any other shape must keep 1.34 um from the MIM
-    set yy [expr {[dict get $rd yb] + 0.6}]
-    stack [dict get $rd xl] $yy metal1 metal2
-    wire metal2 0.4 [dict get $rd xl] $yy 1.0 $yy
-    wire metal2 0.4 1.0 $yy 1.0 1.0
-    stack 1.0 1.0 metal2 metal3
+    wire metal1 0.3 [dict get $rd xl] [expr {[dict get $rd yb] + 0.3}] [dict get $rd xl] 1.0
+    stack [dict get $rd xl] 1.0 metal1 metal3
+
+    # C_bal's outer plates, the N drains down to VSS and the P drains up to VDD
+    lassign [dict get $cn D] dx1 dx2 dy1 dy2
+    for {set x [expr {$dx1 + 0.3}]} {$x < $dx2 - 0.2} {set x [expr {$x + 0.8}]} {
+        stack $x [expr {($dy1 + $dy2) / 2.0}] metal2 metal3
+        wire metal3 0.42 $x [expr {($dy1 + $dy2) / 2.0}] $x 1.0
+    }
+    lassign [dict get $cp D] dx1 dx2 dy1 dy2
+    for {set x [expr {$dx1 + 0.3}]} {$x < $dx2 - 0.2} {set x [expr {$x + 0.8}]} {
+        stack $x [expr {$height - 1.6}] metal2 metal3
+    }
+    stack [dict get $cp xr] [expr {$height - 1.0}] metal1 metal3
 
     # gate links on metal1 and drain links on metal3 across the channel
     lassign [inverter $mn1 $mp1] xg1 xd1
     lassign [inverter $mn2 $mp2] xg2 xd2 yd2
 
     # X1, left pin to the top of R_d and to the unit stage's gate
-    set yx1 13.5
+    set yx1 15.5
     set xdrop [expr {$x1 - 1.0}]
     set ygate [expr {[dict get $mp1 yb] - 0.8}]
     lassign [dict get $rd T] tx1 tx2 ty1 ty2
@@ -766,17 +784,20 @@ proc draw_lna_inv {} {
     wire metal2 $track $xdrop $ygate $xg1 $ygate
     stack $xg1 $ygate metal1 metal2
 
-    # XP, bottom of R_d down to the top plate and out along the channel
+    # XP, bottom of R_d to a riser left of C_bal, which takes both gate bars
+    # of C_bal and starts the channel track
     lassign [dict get $rd B] bx1 bx2 by1 by2
     set xb [expr {($bx1 + $bx2) / 2.0}]
     set yb [expr {($by1 + $by2) / 2.0}]
-    set xturn [expr {$capx2 + 0.7}]
-    stack $xb $yb metal1 metal4
-    rect metal3 [expr {$xb - 0.3}] [expr {$yb - 0.3}] [expr {$xb + 0.3}] [expr {$yb + 0.3}]
-    wire metal4 0.6 $xb $yb $xb [expr {$capy2 - 0.8}]
+    set xturn [expr {[dict get $cn xl] - 0.8}]
+    lassign [dict get $cp G] gx1 gx2 gy1 gy2
+    stack $xb $yb metal1 metal2
     wire metal2 $track $xb $yb $xturn $yb
-    wire metal2 $track $xturn $yb $xturn $yxp
+    wire metal2 $track $xturn $yb $xturn [expr {($gy1 + $gy2) / 2.0}]
+    rect metal2 [expr {$xturn - 0.15}] $gy1 $gx1 $gy2
     wire metal2 $track $xturn $yxp $xend $yxp
+    lassign [dict get $cn G] gx1 gx2 gy1 gy2
+    wire metal2 $track [dict get $cn cx] [expr {($gy1 + $gy2) / 2.0}] [dict get $cn cx] $yxp
 
     # XN, unit stage drain to the load gate, R_f top and out
     stack $xd1 $yxn metal2 metal3
@@ -792,6 +813,45 @@ proc draw_lna_inv {} {
     stack $xo $yd2 metal1 metal3
     wire metal3 $track $xd2 $yd2 $xo $yd2
     probe pins O2 metal3 [expr {$xd2 + 1.0}] [expr {$yd2 - 0.1}] [expr {$xd2 + 1.2}] [expr {$yd2 + 0.1}]
+
+    # transmission gate: X1 on the outer buses, XP on the inner ones
+    set cxt [dict get $tn cx]
+    set xs [expr {$cxt - 1.6}]
+    set xd [expr {$cxt + 1.0}]
+    set ysn [expr {([lindex [dict get $tn S] 2] + [lindex [dict get $tn S] 3]) / 2.0}]
+    set ydn [expr {([lindex [dict get $tn D] 2] + [lindex [dict get $tn D] 3]) / 2.0}]
+    set ysp [expr {[lindex [dict get $tp S] 2] + 0.37}]
+    set ydp [expr {[lindex [dict get $tp D] 2] + 0.3}]
+    stack $xs $ysn metal2 metal3
+    stack $xs $ysp metal2 metal3
+    stack $xs $yxp metal2 metal3
+    wire metal3 0.42 $xs $ysn $xs $ysp
+    stack $xd $ydn metal2 metal3
+    stack $xd $ydp metal2 metal3
+    wire metal3 0.42 $xd $ydn $xd $yx1
+
+    # N gate up to VDD on metal4
+    set ygn [expr {([lindex [dict get $tn G] 2] + [lindex [dict get $tn G] 3]) / 2.0}]
+    stack $cxt $ygn metal2 metal4
+    rect metal3 [expr {$cxt - 0.3}] [expr {$ygn - 0.3}] [expr {$cxt + 0.3}] [expr {$ygn + 0.3}]
+    stack $cxt [expr {$height - 1.0}] metal3 metal4
+    wire metal4 0.3 $cxt $ygn $cxt [expr {$height - 1.0}]
+
+    # P gate down to VSS, out of its top bar on metal2 left of the ring,
+    # then on metal4 clear of the rail and the channel
+    lassign [dict get $tp G] gx1 gx2 gy1 gy2
+    set xpg [expr {[dict get $tp xl] - 0.8}]
+    rect metal2 [expr {$xpg - 0.15}] $gy1 $gx1 $gy2
+    wire metal2 0.3 $xpg [expr {($gy1 + $gy2) / 2.0}] $xpg 9.5
+    stack $xpg 9.5 metal2 metal4
+    rect metal3 [expr {$xpg - 0.3}] 9.2 [expr {$xpg + 0.3}] 9.8
+    stack $xpg 1.0 metal3 metal4
+    wire metal4 0.3 $xpg 9.5 $xpg 1.0
+
+    # rings to the rails
+    wire metal1 0.3 [dict get $tn xl] [expr {[dict get $tn yb] + 0.3}] [dict get $tn xl] 1.0
+    stack [dict get $tn xl] 1.0 metal1 metal3
+    stack [dict get $tp xr] [expr {$height - 1.0}] metal1 metal3
 
     # ports
     foreach net {XP XN} y [list $yxp $yxn] {

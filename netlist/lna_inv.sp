@@ -17,8 +17,19 @@ xmp2 O2 XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7
 + ad={0.145*28*8/7} as={0.145*28*8/7} pd={8*4.29} ps={8*4.29}
 xrf  O2 XN VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*355-59, 20)*5.73/325-0.247}  $ R_f = gr*2/(g2 - gds2)
 
-* phase balance, R_d C_bal matches the XN pole
-xrd  X1 XP VSS sky130_fd_pr__res_high_po w=5.73 l=1.65               $ 167 Ohm, near 1/g2
-xcb  XP VSS sky130_fd_pr__cap_mim_m3_1 w=9.9 l=8                     $ 0.16 pF, centred over corners, extracted
+* phase balance, R_d and C_bal match the XN pole
+xrd  X1 XP VSS sky130_fd_pr__res_high_po w=5.73 l=3.55               $ 274 Ohm, resistive share of R_d
+* The gate carries 3.7 of the 7.4 mS between X1 and XP at tt, so that XP's pole
+* follows g2 over process, supply and temperature, not the resistor corner.
+xtn  X1 VDD XP VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.35 nf=6
++ ad={0.145*12*7/6} as={0.145*12*7/6} pd={7*2.29} ps={7*2.29}  $ inverter fingers and L, to track g2
+xtp  X1 VSS XP VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6
++ ad={0.145*24*7/6} as={0.145*24*7/6} pd={7*4.29} ps={7*4.29}        $ P/N 2, as in the inverters
+* C_bal as the gate capacitance of an lvt pair, like the lna_out inputs that
+* load XN, so that it follows their oxide and not the MIM corner
+xcn  VSS XP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4
++ ad={0.145*16*5/4} as={0.145*16*5/4} pd={5*4.29} ps={5*4.29}        $ 0.12 pF with the P half at tt
+xcp  VDD XP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4
++ ad={0.145*16*5/4} as={0.145*16*5/4} pd={5*4.29} ps={5*4.29}
 
 .ends lna_inv

@@ -77,7 +77,7 @@ Magic refused any other metal3 within 1.34 um of a MIM and any via4 over the con
 
 ## 12 XP shorted to XN in the first top cell
 
-LVS of the first drawn core found 20 nets against 21 (`signoff extract`). Both outputs of lna_inv rise to lna_out's inputs by a metal4 jog in the gap between the cells, and XP's upper metal3 run lay on XN's lower one. Fix: XN, the upper net, jogs first, so the two runs never share a track. The slip is kept as the planted layout fault.
+LVS of the first drawn core found 20 nets against 21 (`signoff extract`). Both outputs of lna_inv rise to lna_out's inputs by a metal4 jog in the gap between the cells, and XP's upper metal3 run lay on XN's lower one. Fix: XN, the upper net, jogs first, so the two runs never share a track. The slip was the planted layout fault until section 22.
 
 ## 13 Code 0 at 1.20 pF on the extracted core
 
@@ -114,3 +114,44 @@ Fix: the procedure was renamed terminal, and `make gds` now removes the old GDS 
 Under the planted load fault the model bench stopped at ss_cold, because the IM3 product of its -45 dBm two-tone run stood only 23.7 dB above the floor bin, and signoff counted the run as giving no value rather than a failed row. A fault that lowers the gain makes the core more linear, so the fit level must leave room for that.
 
 Fix: a3 and a5 are fitted at -40 and -35 dBm, the fit takes the larger IM3 product alone, so the smaller one may sit in the floor, and a level whose products both sit in the floor is passed over for the next of -30 and -25 dBm. Under the fault at ss_cold both products still stood less than 30 dB above the floor at -40 dBm. The two-tone bench of the iip3 row still requires both products to clear the floor. The -45 dBm point is simulated for the linearity record by `make model`.
+
+## 19 Phase balance across crossed corners
+
+The front end was run once at corners that cross the locked ones within the specification's ranges (the runs that became `make crossed`, extracted core). The balun's phase error without mismatch reached 4.9 degrees at ss_hot_low (ss, 1.62 V, 85 C, low R and C) and -4.6 degrees at ff_cold_high (ff, 1.98 V, -20 C, high R and C), and 30 mismatch seeds took it to 6.1 degrees at ss_hot_low and 5.9 degrees at ss_cold_low. R_d is a resistor and C_bal was a MIM, while the XN pole that they must match is C_XN/g2 and follows the transistors. At the locked corners the resistor and MIM corners run with the transistors and hid this. At ss and -20 C the supply alone moved the error by 3.9 degrees.
+
+The attempts are listed below with the nominal phase error over the corners named, on the schematic unless marked.
+
+| attempt | corners | result |
+|---|---|---|
+| transmission gate alone in place of R_d, 6 and 12 um or 10 and 20 um | the 4 locked and 13 crossed | spread of 33 and 24 degrees, because the gate's overdrive at mid-rail with body effect is small and varies more than g2 |
+| R_d of 167 to 670 Ohm in parallel with a gate of 2 to 24 um, C_bal re-centred each time | the same 17 | spread down to 3.6 degrees, taken with 274 Ohm and a gate of 12 and 24 um |
+| the same with C_bal a MIM of 7.8 to 9.6 um, extracted, 30 seeds | the same 17 | worst seed 3.8 degrees at 8.4 um, but -5.5 degrees at fs, 1.62 V, -20 C, high R and C on the schematic over 135 corners (Design review, DR18) |
+| gate of 20 and 20 um, P/N 1 | 135 corners, both views | sf and fs pull apart, 4.0 degrees at sf, 1.62 V, -20 C, low R and C, extracted |
+
+Fix: R_d of 274 Ohm in parallel with a transmission gate (nfet_01v8_lvt 12 um with its gate on VDD and pfet_01v8_lvt 24 um with its gate on VSS, L = 0.35 um and the inverters' finger widths), and C_bal as the gate capacitance of an lvt N and P pair (16 um each, L = 0.5 um, 0.12 pF at tt), which follows the oxide of the lna_out inputs rather than the MIM corner. Over 135 corners (every process, 1.62, 1.8 and 1.98 V, -20, 27 and 85 C, R and C nominal, high or low) the nominal error spans -1.84 to 1.80 degrees on the schematic and -1.39 to 2.72 degrees extracted, and 30 seeds at the ten corners at either end stay within -3.54 and 3.59 degrees (`make phase-grid`, doc/records/phase_grid.csv). ss_hot_low is now a corner of the front end's configuration, where the row phase_crossed holds the phase over 30 seeds (3.59 degrees, extracted).
+
+## 20 IIP3 cancellation below its stretch goal
+
+The gate and the gate capacitor on XP are weakly nonlinear, and IIP3 at g*R = 1 fell from -6.65 to -6.94 dBm at tt on the schematic, while the same circuit at g*R = 0.5 stayed at -11.78 dBm. The stretch row iip3_cancellation therefore reads 4.84 dB against 5 dB (it gated nothing and was 5.13 dB before).
+
+The three attempts to recover it are listed below, each at tt on the schematic.
+
+| attempt | iip3_cancellation | cost |
+|---|---|---|
+| gate of P/N 1 (20 and 20 um) | 5.02 dB | phase error spread to 4.0 degrees without mismatch at sf, 1.62 V, -20 C (section 19) |
+| gate capacitor weighted to N (24 and 8 um) or to P (8 and 24 um) | 4.87 and 4.81 dB | none, and no gain |
+| lna_out's R_f at 1.05 times its g*R = 1 value | 6.1 dB | the IM3 product at tt stood only 30.0 dB above the two-tone floor, so the iip3 row was refused at tt, and IIP3 fell by 0.6 dB at ff_cold while it stayed flat at the other corners |
+
+The phase row binds and the stretch row does not, so the circuit of section 19 is kept and iip3_cancellation stays printed as missed (4.84 dB, schematic).
+
+## 21 A CI machine without matplotlib
+
+On a freshly installed machine the Python of CI had no matplotlib, so pytest stopped while collecting the tests of the datasheet and record writers. The earlier machine had it installed beside Python, and .ci/run had relied on that.
+
+Fix: .ci/run installs matplotlib into its venv with pytest and numpy.
+
+## 22 The planted layout fault stopped shorting
+
+lna_inv grew from 16.4 to 18.4 um in height for the transmission gate of section 19, which raised its XP and XN pins. The planted fault, XN's jog in the top cell placed on XP's, then left the two metal4 jogs at different heights, so nothing shorted and LVS matched under the fault (`signoff run signoff/krabalunfront_core.toml`, faults check failed).
+
+Fix: the planted layout fault is now XN's channel track in lna_inv set at XP's height, a line copied without its sign changed. LVS finds 20 nets in the layout against 21 in the schematic.
