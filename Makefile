@@ -6,13 +6,18 @@ CONFIG    := signoff/krabalunfront.toml
 CORE      := signoff/krabalunfront_core.toml
 GDS       := build/gds/krabalunfront.gds
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORNERS   := tt ss_hot ss_cold ff_cold
+CORNERS   := tt ss_hot ss_cold ff_cold ss_hot_low
 BENCHES   := ac cap noise twotone balun func startup stab nf_pad
 GR_POINTS := 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
 SIM       := signoff sim $(CONFIG)
 RUNS      := build/signoff/krabalunfront.sim
 
-.PHONY: tt corners mc gds core model sweep-r datasheet test check
+CROSSED         := bench/crossed.toml
+CROSSED_CORNERS := ss_cold_hv ss_cold_low ff_hot_lv ff_hot_lv_high ff_hot_hv ff_cold_high \
+                   sf_hot fs_hot sf_cold fs_cold fs_cold_lv sf_cold_lv tt_hot_lv tt_cold_hv
+CROSSED_BENCHES := ac cap noise twotone balun func startup stab codestep loops model
+
+.PHONY: tt corners mc gds core model sweep-r crossed phase-grid datasheet test check
 
 # ------------------------------------------------------------------------------
 # Benches, on the extracted core
@@ -81,6 +86,40 @@ sweep-r:
 	  mv $(RUNS).sweep_r/spec/sweep_r/tt build/sweep_r/$$stage || status=1; \
 	done; \
 	python3 doc/record.py sweep build/sweep_r "$(GR_POINTS)" || status=1; \
+	exit $$status
+
+# Each crossed corner runs in a folder of its own, four corners at a time on two
+# cores each. signoff sim judges every row at the corner it is given, so the
+# record, not the exit status of a run, says which rows hold there. Every
+# corner is recorded, a failed one too, before the exit status is passed on.
+crossed: $(GDS)
+	@rm -rf build/crossed; mkdir -p build/crossed; status=0; \
+	for corner in $(CROSSED_CORNERS); do echo $$corner; done | xargs -P 4 -I CORNER sh -c \
+	  'signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner CORNER -j 2 --out build/crossed/CORNER \
+	   > build/crossed/CORNER.log 2>&1; echo "CORNER: $$(tail -1 build/crossed/CORNER.log)"'; \
+	python3 doc/record.py crossed build/crossed "$(CROSSED_CORNERS)" "$(CROSSED_BENCHES)" || status=1; \
+	exit $$status
+
+# The balun alone at every crossing of process, supply, temperature and the R
+# and C corners, on the schematic and the extracted core, then with the phase
+# row's seeds at the five corners at either end. Every run is recorded, a
+# failed one too, before the exit status is passed on.
+GRID := build/phase_grid
+
+phase-grid: $(GDS)
+	@rm -rf $(GRID); mkdir -p $(GRID); status=0; \
+	python3 bench/phase_grid.py config > $(GRID)/grid.toml || exit 1; \
+	corners=$$(python3 bench/phase_grid.py names); \
+	signoff sim $(GRID)/grid.toml balun --corner $$corners --samples 0 -j 8 --out $(GRID)/extracted \
+	  > $(GRID)/extracted.log 2>&1 || status=1; \
+	signoff sim $(GRID)/grid.toml balun --schematic --corner $$corners --samples 0 -j 8 --out $(GRID)/schematic \
+	  > $(GRID)/schematic.log 2>&1 || status=1; \
+	ends=$$(python3 doc/record.py phase-ends $(GRID) 5) || exit 1; \
+	signoff sim $(GRID)/grid.toml balun --corner $$ends -j 8 --out $(GRID)/extracted_seeds \
+	  > $(GRID)/extracted_seeds.log 2>&1 || status=1; \
+	signoff sim $(GRID)/grid.toml balun --schematic --corner $$ends -j 8 --out $(GRID)/schematic_seeds \
+	  > $(GRID)/schematic_seeds.log 2>&1 || status=1; \
+	python3 doc/record.py phase-grid $(GRID) || status=1; \
 	exit $$status
 
 # The datasheet is built from the last signoff run of both configurations.

@@ -32,7 +32,7 @@ GDS     = ROOT / "build" / "gds" / "krabalunfront.gds"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-OPTIONAL      = ("linearity", "model")
+OPTIONAL      = ("linearity", "model", "crossed", "phase_grid")
 CODES         = range(4)
 NOISE_HZ      = 403.5e6
 NF_AGREE_DB   = 0.05
@@ -50,6 +50,9 @@ VIEW_OF_BENCH = {
 # The cap bench measures these two on lna_in's chain and on the bank as leaf
 # schematics, beside the extracted core that it uses for the capacitances.
 VIEW_OF_ROW = {"rin": "schematic", "rbank_open": "schematic"}
+
+# Status of a row in the crossed record at a corner its configuration leaves out
+NOT_HELD = "not held here"
 
 
 class DatasheetError(Exception):
@@ -211,8 +214,8 @@ def read_values(path, corners, config="the configuration"):
     return values
 
 
-def read_table(path, rows, config="the configuration"):
-    """Status of each row from signoff's table, checked against the rows' about texts."""
+def read_table_rows(path, rows, config="the configuration"):
+    """Cells of signoff's table by row name, checked against the rows' about texts."""
     path = existing(path, f"run `signoff run {config}` first")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
@@ -222,12 +225,17 @@ def read_table(path, rows, config="the configuration"):
     if len(body) != len(rows):
         raise DatasheetError(f"{path} lists {len(body)} rows, the configuration {len(rows)}")
 
-    status = {}
+    found = {}
     for row, line in zip(rows, body):
         if len(line) != len(TABLE_HEADER) or line[0] != row.about:
             raise DatasheetError(f"{path}: '{line[0]}' does not match row {row.name}")
-        status[row.name] = line[-1]
-    return status
+        found[row.name] = dict(zip(TABLE_HEADER, line))
+    return found
+
+
+def read_table(path, rows, config="the configuration"):
+    """Status of each row from signoff's table."""
+    return {name: cells["Status"] for name, cells in read_table_rows(path, rows, config).items()}
 
 
 def check_rows(values, rows, path):
@@ -419,6 +427,23 @@ def model_columns(corners):
     return {"corner": corner, "code": code, "transistor_peak_db": number, "model_peak_db": number}
 
 
+def crossed_columns():
+    return {"corner": text_field, "row": text_field, "worst": number, "unit": text_field, "status": text_field}
+
+
+def phase_grid_columns():
+    def view(text, where):
+        if text not in ("schematic", "extracted"):
+            raise DatasheetError(f"{where}: view '{text}' is neither schematic nor extracted")
+        return text
+    def seeds(text, where):
+        value = number(text, where)
+        if value < 0 or value != int(value):
+            raise DatasheetError(f"{where}: '{text}' is not a count of seeds")
+        return int(value)
+    return {"corner": text_field, "view": view, "seeds": seeds, "least_deg": number, "greatest_deg": number}
+
+
 def iip3_dbm(pin_dbm, fund_dbm, im3_dbm):
     """Input-referred intercept from one point of the slope-1 and slope-3 lines."""
     return pin_dbm + (fund_dbm - im3_dbm) / 2
@@ -504,6 +529,11 @@ class Results:
         self.model = self.optional(records / "model.csv", model_columns(self.corners), allow_missing)
         if self.model is not None:
             check_model(self.model, records / "model.csv")
+        self.crossed = self.optional(records / "crossed.csv", crossed_columns(), allow_missing)
+        self.phase_grid = self.optional(records / "phase_grid.csv", phase_grid_columns(), allow_missing)
+        if self.crossed is not None:
+            check_rows([Value(record["row"], record["corner"], None, record["worst"], record["unit"])
+                        for record in self.crossed], rows, records / "crossed.csv")
         self.pending = read_pending(PENDING)
 
         for name in ("core_layout.png", "iip3_vs_gr.png"):
@@ -770,7 +800,8 @@ def section_blocks(results):
                  "res_high_po pull-ups, two inverters per bit as gate drivers",
          "unit 0.50 pF with its bottom plate on RFIN, trim 0.46 pF, switches 40 and 80 um, pull-ups 279 and 139 kOhm"],
         ["lna_in", "Cc as four MIM units, Rb from X1 to the gate, 2g1 into g1", "Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm"],
-        ["lna_inv", "g2 into g2, R_d and C_bal on XP", "g2 6.0 mS, R_f 355 Ohm, R_d 167 Ohm, C_bal 0.16 pF"],
+        ["lna_inv", "g2 into g2, R_d with a transmission gate beside it, and C_bal on XP",
+         "g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.14 pF"],
         ["lna_out", "two matched halves, 2g3 into g3 each", "g3 4.3 mS, R_f 497 Ohm"],
         ["sampler", "bench load, nfet_01v8_lvt in track and 0.5 pF MIM", "switch 60 um"],
     ]
@@ -790,7 +821,7 @@ The blocks and their design values are listed below. Every inverter uses nfet_01
 
 {table(["block", "contents", "main values"], blocks)}
 
-Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. {peak_text}. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15 and 16).
+Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. {peak_text}. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15 and 16). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
 """
 
 
@@ -878,7 +909,9 @@ The phase error at 480 MHz of every mismatch seed is plotted below at each corne
 
 {section_linearity(results)}
 
-{section_model(results)}"""
+{section_model(results)}
+
+{section_crossed(results)}"""
 
 
 def section_linearity(results):
@@ -974,6 +1007,70 @@ The largest difference is {abs(largest['model_peak_db'] - largest['transistor_pe
 """
 
 
+def crossed_summary(results):
+    """Worst value over the crossed corners of every row held there, with its corner and misses."""
+    summary = []
+    for row in results.rows:
+        held = [record for record in results.crossed if record["row"] == row.name and record["status"] != NOT_HELD]
+        if not held:
+            continue
+        picked = worst([record["worst"] for record in held], row.minimum, row.maximum)
+        at = [record["corner"] for record in held if record["worst"] == picked][0]
+        missed = [record["corner"] for record in held if not record["status"].startswith("met")]
+        summary.append((row, picked, at, missed))
+    if not summary:
+        raise DatasheetError("crossed.csv holds no row held at a crossed corner")
+    return summary
+
+
+def phase_grid_text(results):
+    """The balun's phase over the corner grid, without mismatch and over the seeds at its ends."""
+    if results.phase_grid is None:
+        return "The record of the phase over the corner grid (doc/records/phase_grid.csv) is not built yet."
+    lines = []
+    for view in ("schematic", "extracted"):
+        nominal = [record for record in results.phase_grid if record["view"] == view and record["seeds"] == 0]
+        seeded = [record for record in results.phase_grid if record["view"] == view and record["seeds"] > 0]
+        if not nominal or not seeded:
+            raise DatasheetError(f"phase_grid.csv lacks the {view} runs without or with mismatch")
+        low = min(nominal, key=lambda record: record["least_deg"])
+        high = max(nominal, key=lambda record: record["greatest_deg"])
+        seeded_low = min(seeded, key=lambda record: record["least_deg"])
+        seeded_high = max(seeded, key=lambda record: record["greatest_deg"])
+        lines.append([view, str(len(nominal)), f"{low['least_deg']:.2f} ({low['corner']})",
+                      f"{high['greatest_deg']:.2f} ({high['corner']})", f"{seeded[0]['seeds']} at {len(seeded)} corners",
+                      f"{seeded_low['least_deg']:.2f} ({seeded_low['corner']})",
+                      f"{seeded_high['greatest_deg']:.2f} ({seeded_high['corner']})"])
+    return f"""The balun bench alone was also run by `make phase-grid` at every crossing of process (tt, ss, ff, sf, fs), supply (1.62, 1.8, 1.98 V), temperature (-20, 27, 85 C) and the R and C corners (nominal, high, low), on the schematic and on the extracted core, and then with the phase row's seeds at the five corners at either end. A corner is named process_supply_temperature_passives, with m for a negative temperature. The signed phase error in degrees is listed below (doc/records/phase_grid.csv).
+
+{table(["view", "corners", "least, nominal", "greatest, nominal", "seeds", "least, seeded", "greatest, seeded"], lines)}"""
+
+
+def section_crossed(results):
+    if results.crossed is None:
+        return f"""### 4.9 Crossed corners
+
+The record of the crossed corners (doc/records/crossed.csv) is not built yet.
+
+{phase_grid_text(results)}
+"""
+    corners = list(dict.fromkeys(record["corner"] for record in results.crossed))
+    lines = []
+    for row, picked, at, missed in crossed_summary(results):
+        status = f"missed at {', '.join(missed)}" if missed else "met at every crossed corner"
+        lines.append([f"{row.name} ({row.unit})", limit_text(row), shown(picked, row.unit), at, status])
+    return f"""### 4.9 Crossed corners
+
+The locked corners pair slow transistors with high R and C and fast ones with low R and C. `make crossed` runs every bench but nf_pad and sweep_r once at {len(corners)} further corners that cross those pairings within the specification's ranges ({", ".join(corners)}), on the extracted core and with the phase row's seeds. Their definitions and every value are in the generated record doc/crossed.md. The worst value over those corners of every row held there is listed below. ss_hot_low, where the phase balance once failed, is a corner of the front end's configuration and appears in the tables above.
+
+{table(["row", "limit", "worst", "at", "status"], lines)}
+
+Every miss is explained in Design failures (doc/failures.md).
+
+{phase_grid_text(results)}
+"""
+
+
 def section_port(results):
     coverage = max(value.value for value in results.values if value.row == "coverage")
     supplies = [results.corner_details[corner]["vdd"] for corner in results.corners]
@@ -986,9 +1083,11 @@ def section_port(results):
         ["feedback resistors", "R = 1/g, 2R for g", "R_f = 2/(g - gds) per stage, res_high_po",
          "The load's own gds takes part of its current, so R = 2/g leaves O short of mirroring X "
          "(Design failures, section 6)."],
-        ["phase balance", "suggested capacitor at the direct path", "R_d into C_bal on XP",
-         f"Delays XP by the unit stage's pole. The phase error stays within {phase:.2f} deg over {results.seeds} seeds "
-         f"at every corner (section 4.6)."],
+        ["phase balance", "suggested capacitor at the direct path",
+         "R_d and a transmission gate in parallel into C_bal on XP",
+         f"Delays XP by the unit stage's pole. The gate's share of the conductance follows g2 where the resistor "
+         f"corner runs against the transistors'. The phase error stays within {phase:.2f} deg over {results.seeds} "
+         f"seeds at every corner (section 4.6)."],
         ["tank capacitors", "0.5 and 1.2 pF, MOS switched",
          "2-bit bank of equal MIM units with their bottom plates on RFIN, a trim, lvt switches, res_high_po pull-ups to VDD",
          f"Equal units keep the binary steps even, and coverage stays within {coverage:.2f} dB at every corner. "
@@ -1042,8 +1141,9 @@ def section_layout(results):
                  "top plate on metal4 and leaving on the right edge"],
         ["lna_in", "Cc as a 2 by 2 array of 22.3 um units, RFIN entering on metal4, G taken off the array's edge at "
                    "two short points, Rb as a snake over the transconductor"],
-        ["lna_inv", "C_bal beside R_d on the VSS rail, the two inverters side by side in the same orientation, XP and "
-                    "XN leaving as a pair of tracks through the same channel"],
+        ["lna_inv", "C_bal on the VSS rail under R_d, the transmission gate in a column of its own beside them, the "
+                    "two inverters side by side in the same orientation, XP and XN leaving as a pair of tracks "
+                    "through the same channel"],
         ["lna_out", "one row of N and one of P devices, common-centroid (load, transconductor for P, N, N, P, mirrored), "
                     "each transconductor split in two halves of five fingers and each load in two of two fingers, a "
                     "shorted dummy at each end, the nets on metal4 tracks between the rows"],
@@ -1063,7 +1163,7 @@ The drawn core is signed off by its own configuration, {CORE}, of kind analog. I
 
 {table(["check", "status", "result", "notes"], checks)}
 
-The front end's configuration gives krabalunfront its layout key, so every bench simulates the extracted core. Both configurations carry a planted fault, each a slip made where a designer could make it: C_bal drawn and netlisted three times too wide, which the phase row must catch, and XN's jog in the top cell placed on XP's, which LVS must catch while every leaf is clean. The last runs give the results below.
+The front end's configuration gives krabalunfront its layout key, so every bench simulates the extracted core. Both configurations carry a planted fault, each a slip made where a designer could make it: C_bal's gate capacitors drawn and netlisted 1.5 um long for 0.5 um, which the phase row must catch, and XN's channel track in lna_inv set at XP's height, which LVS must catch. The last runs give the results below.
 
 {table(["configuration", "fault", "status", "result"], faults)}
 """
@@ -1087,7 +1187,7 @@ Every open item stands in signoff/pending and is printed by CI. The items are li
 """
     else:
         text = "## 8 Open items\n\nsignoff/pending holds no item, so every row of both configurations is met and every part is built.\n"
-    sections = {"linearity.csv": "4.7", "model.csv": "4.8"}
+    sections = {"linearity.csv": "4.7", "model.csv": "4.8", "crossed.csv": "4.9", "phase_grid.csv": "4.9"}
     for name in results.missing:
         text += f"\nThe record {name} in doc/records/ is not built yet, and section {sections[name]} says so.\n"
     text += (f"\nThe supply current follows the process ({shown(results.idd[high], 'mA')} mA at {high}, "

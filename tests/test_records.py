@@ -187,3 +187,173 @@ def test_linearity_garbled_number_fails(tmp_path, records):
     path.write_text(path.read_text().replace("tt,model,-30.000,0.000,", "tt,model,-30.000,nan,"))
     with pytest.raises(RecordError, match="finite"):
         record.linearity(folder, "tt")
+
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+
+CROSSED_BENCHES = "startup cap"
+
+
+@pytest.fixture
+def crossed_files(tmp_path, monkeypatch):
+    monkeypatch.setattr(record, "RECORDS", tmp_path / "records")
+    monkeypatch.setattr(record, "CROSSED_MD", tmp_path / "crossed.md")
+    return tmp_path / "runs"
+
+
+def crossed_table(kept, corner, worst, status=None):
+    """signoff's table of one corner for the startup and cap rows, worst values by row."""
+    status = status or {}
+    rows = record.crossed_rows(CROSSED_BENCHES.split())
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        value = worst[row.name]
+        lines.append(f"| {row.about} | limit | {value} | {row.unit} | {corner} | {value} | {value} "
+                     f"| {status.get(row.name, 'met on the schematic')} |")
+    folder = kept / corner / "spec"
+    folder.mkdir(parents=True)
+    (folder / "table.md").write_text("\n".join(lines) + "\n")
+
+
+WORST = {"idd": 12.5, "startup": 0.91, "cap_code0": 1.13, "cap_code3": 2.27, "rin": 14.2, "rbank_open": 85.0}
+
+
+def test_crossed_record_of_two_corners(crossed_files):
+    crossed_table(crossed_files, "fs_hot", WORST)
+    crossed_table(crossed_files, "ss_cold_low", WORST | {"rbank_open": 79.88},
+                  {"rbank_open": "missed on the schematic"})
+    record.crossed(crossed_files, "ss_cold_low fs_hot", CROSSED_BENCHES)
+
+    lines = (crossed_files.parent / "records" / "crossed.csv").read_text().splitlines()
+    assert lines[0] == "corner,row,worst,unit,status"
+    assert "ss_cold_low,idd,12.5,mA,not held here" in lines
+    assert "ss_cold_low,rbank_open,79.88,kOhm,missed on the schematic" in lines
+    assert "fs_hot,startup,0.91,us,met on the schematic" in lines
+    assert len(lines) == 1 + 2 * len(WORST)
+    document = (crossed_files.parent / "crossed.md").read_text()
+    assert "| rbank_open | ss_cold_low | 79.88 | missed on the schematic |" in " ".join(document.split())
+    assert "(12.5)" in document
+
+
+def test_crossed_record_is_read_by_the_datasheet(crossed_files):
+    crossed_table(crossed_files, "fs_hot", WORST)
+    crossed_table(crossed_files, "sf_hot", WORST | {"startup": 0.95, "rin": 13.0})
+    record.crossed(crossed_files, "fs_hot sf_hot", CROSSED_BENCHES)
+    records = datasheet.read_record(crossed_files.parent / "records" / "crossed.csv", datasheet.crossed_columns())
+    assert {(entry["corner"], entry["row"]) for entry in records} >= {("sf_hot", "rin"), ("fs_hot", "idd")}
+
+
+@pytest.mark.parametrize("order", [("fs_hot", "sf_hot"), ("sf_hot", "fs_hot")])
+def test_crossed_summary_takes_the_worst_corner_in_either_order(crossed_files, order):
+    crossed_table(crossed_files, "fs_hot", WORST | {"startup": 0.95, "rin": 14.9})
+    crossed_table(crossed_files, "sf_hot", WORST | {"startup": 0.90, "rin": 13.0})
+    record.crossed(crossed_files, " ".join(order), CROSSED_BENCHES)
+    results = type("Results", (), {})()
+    _, _, results.rows = datasheet.read_config(datasheet.CONFIG)
+    results.crossed = datasheet.read_record(crossed_files.parent / "records" / "crossed.csv",
+                                            datasheet.crossed_columns())
+    summary = {row.name: (picked, at, missed) for row, picked, at, missed in datasheet.crossed_summary(results)}
+    assert summary["startup"] == (0.95, "fs_hot", [])
+    assert summary["rin"] == (13.0, "sf_hot", [])
+    assert "idd" not in summary
+
+
+def test_crossed_corner_without_a_table_is_recorded_then_fails(crossed_files):
+    crossed_table(crossed_files, "fs_hot", WORST)
+    with pytest.raises(RecordError, match="no table at sf_hot"):
+        record.crossed(crossed_files, "fs_hot sf_hot", CROSSED_BENCHES)
+    assert (crossed_files.parent / "records" / "crossed.csv").is_file()
+    assert "| sf_hot |" in (crossed_files.parent / "crossed.md").read_text()
+
+
+def test_crossed_garbled_worst_fails(crossed_files):
+    crossed_table(crossed_files, "fs_hot", WORST | {"rin": "14,2"})
+    with pytest.raises(RecordError):
+        record.crossed(crossed_files, "fs_hot", CROSSED_BENCHES)
+
+
+def test_crossed_table_missing_a_row_fails(crossed_files):
+    crossed_table(crossed_files, "fs_hot", WORST)
+    path = crossed_files / "fs_hot" / "spec" / "table.md"
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if "parallel resistance into" not in line))
+    with pytest.raises(RecordError, match="lists 5 rows"):
+        record.crossed(crossed_files, "fs_hot", CROSSED_BENCHES)
+
+
+def test_crossed_unknown_corner_fails(crossed_files):
+    with pytest.raises(RecordError, match="ss_mild"):
+        record.crossed(crossed_files, "ss_mild", CROSSED_BENCHES)
+
+
+# ------------------------------------------------------------------------------
+# Phase over the corner grid
+# ------------------------------------------------------------------------------
+
+def grid_runs(kept, view, phases, samples=None):
+    """Balun run folders of one view, a signed phase by run name."""
+    for run, value in phases.items():
+        folder = kept / view / "spec" / "balun" / run
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"phase_signed_deg = {value}\nphase_err_deg = {abs(value)}\n")
+
+
+def grid_phases(offset=0.0):
+    return {name: offset + 0.01 * index for index, name in enumerate(record.grid_names())}
+
+
+@pytest.mark.parametrize("low_view", ["schematic", "extracted"])
+def test_phase_ends_take_either_view(tmp_path, capsys, low_view):
+    names = record.grid_names()
+    for view in record.PHASE_VIEWS:
+        phases = grid_phases()
+        if view == low_view:
+            phases[names[40]] = -4.0
+        else:
+            phases[names[70]] = 4.5
+        grid_runs(tmp_path, view, phases)
+    record.phase_ends(tmp_path, "2")
+    ends = capsys.readouterr().out.strip().split(",")
+    assert ends[0] == names[40] and names[70] in ends and len(ends) == 4
+
+
+def test_phase_grid_record(tmp_path, records):
+    names = record.grid_names()
+    for view in record.PHASE_VIEWS:
+        grid_runs(tmp_path, view, grid_phases())
+        grid_runs(tmp_path, f"{view}_seeds", {f"{names[3]}_sample_{seed}": seed - 10.5 for seed in range(1, 31)})
+    record.phase_grid(tmp_path)
+    lines = (records / "phase_grid.csv").read_text().splitlines()
+    assert lines[0] == "corner,view,seeds,least_deg,greatest_deg"
+    assert len(lines) == 1 + 2 * len(names) + 2
+    assert f"{names[3]},extracted,30,-9.500,19.500" in lines
+    read = datasheet.read_record(records / "phase_grid.csv", datasheet.phase_grid_columns())
+    assert sum(entry["seeds"] == 30 for entry in read) == 2
+
+
+def test_phase_grid_record_of_another_view_fails_in_the_datasheet(tmp_path):
+    path = tmp_path / "phase_grid.csv"
+    path.write_text("corner,view,seeds,least_deg,greatest_deg\ntt_180_27_nom,layout,0,0.1,0.1\n")
+    with pytest.raises(datasheet.DatasheetError, match="neither schematic nor extracted"):
+        datasheet.read_record(path, datasheet.phase_grid_columns())
+
+
+def test_phase_grid_missing_corner_fails(tmp_path, records):
+    for view in record.PHASE_VIEWS:
+        phases = grid_phases()
+        if view == "extracted":
+            phases.pop(record.grid_names()[5])
+        grid_runs(tmp_path, view, phases)
+    with pytest.raises(RecordError, match="extracted grid run gives no phase"):
+        record.phase_grid(tmp_path)
+    assert not (records / "phase_grid.csv").exists()
+
+
+def test_phase_grid_garbled_log_fails(tmp_path, records):
+    for view in record.PHASE_VIEWS:
+        grid_runs(tmp_path, view, grid_phases())
+    log = tmp_path / "schematic" / "spec" / "balun" / record.grid_names()[0] / "run.log"
+    log.write_text("phase_signed_deg = 1,5\n")
+    with pytest.raises(RecordError):
+        record.phase_grid(tmp_path)
