@@ -54,6 +54,9 @@ VIEW_OF_ROW = {"rin": "schematic", "rbank_open": "schematic"}
 # Status of a row in the crossed record at a corner its configuration leaves out
 NOT_HELD = "not held here"
 
+# The locked phase row and the project's at the crossed corner, seeded alike
+PHASE_ROWS = ("phase", "phase_crossed")
+
 
 class DatasheetError(Exception):
     pass
@@ -428,7 +431,10 @@ def model_columns(corners):
 
 
 def crossed_columns():
-    return {"corner": text_field, "row": text_field, "worst": number, "unit": text_field, "status": text_field}
+    def worst_or_none(text, where):
+        return None if text == "" else number(text, where)
+    return {"corner": text_field, "row": text_field, "worst": worst_or_none, "unit": text_field,
+            "status": text_field}
 
 
 def phase_grid_columns():
@@ -511,7 +517,7 @@ class Results:
         self.nf = {corner: noise_figure(spec / "noise" / corner / "nf_curve") for corner in self.corners}
         self.check_idd()
         self.check_nf()
-        self.seeds = self.seed_count("phase")
+        self.seeds = self.seed_count(PHASE_ROWS)
 
         # Core figures
         figures = self.core_report["figures"]
@@ -534,6 +540,9 @@ class Results:
         if self.crossed is not None:
             check_rows([Value(record["row"], record["corner"], None, record["worst"], record["unit"])
                         for record in self.crossed], rows, records / "crossed.csv")
+            if any(record["worst"] is None and not record["status"].startswith("not measured")
+                   for record in self.crossed):
+                raise DatasheetError(f"{records / 'crossed.csv'} has a row without a value that is not 'not measured'")
         self.pending = read_pending(PENDING)
 
         for name in ("core_layout.png", "iip3_vs_gr.png"):
@@ -566,12 +575,17 @@ class Results:
             if len(listed) != 1 or abs(numpy.interp(NOISE_HZ, frequency, nf) - listed[0]) > NF_AGREE_DB:
                 raise DatasheetError(f"the NF curve at {corner} and the nf row of values.csv disagree at 403.5 MHz")
 
-    def seed_count(self, row):
-        counts = {corner: len(self.of(row, corner)) for corner in self.corners}
+    def seed_count(self, names):
+        """Seeds of the seeded rows, which together must give the same count at every corner."""
+        counts = {corner: len(self.phase_at(corner, names)) for corner in self.corners}
         if len(set(counts.values())) != 1 or not all(value.sample for corner in self.corners
-                                                     for value in self.of(row, corner)):
-            raise DatasheetError(f"the {row} row does not hold the same seeds at every corner ({counts})")
+                                                     for value in self.phase_at(corner, names)):
+            raise DatasheetError(f"the rows {', '.join(names)} do not hold the same seeds at every corner ({counts})")
         return counts[self.corners[0]]
+
+    def phase_at(self, corner, names=None):
+        """The seeded phase values at a corner, from whichever phase row holds there."""
+        return [value for name in (names or PHASE_ROWS) for value in self.of(name, corner)]
 
     def of(self, row, corner):
         return [value for value in self.values if value.row == row and value.corner == corner]
@@ -657,7 +671,7 @@ def plot_nf(results, corners, limit, path):
 def plot_phase(results, limit, path):
     figure, axes = small_figure(f"Balun phase error at 480 MHz, {results.seeds} seeds, extracted, every corner")
     for corner in results.corners:
-        seeds = sorted(results.of("phase", corner), key=lambda value: value.sample)
+        seeds = sorted(results.phase_at(corner), key=lambda value: value.sample)
         axes.plot([value.sample for value in seeds], [value.value for value in seeds], "o", markersize=3,
                   label=corner)
     axes.axhline(limit, color="red", linestyle="--", linewidth=1, label=f"limit {limit:g} deg")
@@ -800,8 +814,9 @@ def section_blocks(results):
                  "res_high_po pull-ups, two inverters per bit as gate drivers",
          "unit 0.50 pF with its bottom plate on RFIN, trim 0.46 pF, switches 40 and 80 um, pull-ups 279 and 139 kOhm"],
         ["lna_in", "Cc as four MIM units, Rb from X1 to the gate, 2g1 into g1", "Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm"],
-        ["lna_inv", "g2 into g2, R_d with a transmission gate beside it, and C_bal on XP",
-         "g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.14 pF"],
+        ["lna_inv", "g2 into g2, R_d with a transmission gate beside it, and C_bal as the gate capacitance of an "
+                    "lvt pair on XP",
+         "g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.12 pF"],
         ["lna_out", "two matched halves, 2g3 into g3 each", "g3 4.3 mS, R_f 497 Ohm"],
         ["sampler", "bench load, nfet_01v8_lvt in track and 0.5 pF MIM", "switch 60 um"],
     ]
@@ -846,7 +861,7 @@ def section_performance(results):
     low_gain = results.corner_of("gain_peak", min)
     worst_nf = results.corner_of("nf", max)
     nf_corners = ["tt"] if worst_nf == "tt" else ["tt", worst_nf]
-    phase_worst = {corner: max(value.value for value in results.of("phase", corner)) for corner in results.corners}
+    phase_worst = {corner: max(value.value for value in results.phase_at(corner)) for corner in results.corners}
     phase_max_corner = max(phase_worst, key=phase_worst.get)
 
     return f"""## 4 Performance
@@ -1012,12 +1027,14 @@ def crossed_summary(results):
     summary = []
     for row in results.rows:
         held = [record for record in results.crossed if record["row"] == row.name and record["status"] != NOT_HELD]
-        if not held:
+        measured = [record for record in held if record["worst"] is not None]
+        if not measured:
             continue
-        picked = worst([record["worst"] for record in held], row.minimum, row.maximum)
-        at = [record["corner"] for record in held if record["worst"] == picked][0]
-        missed = [record["corner"] for record in held if not record["status"].startswith("met")]
-        summary.append((row, picked, at, missed))
+        picked = worst([record["worst"] for record in measured], row.minimum, row.maximum)
+        at = [record["corner"] for record in measured if record["worst"] == picked][0]
+        missed = [record["corner"] for record in measured if not record["status"].startswith("met")]
+        unmeasured = [record["corner"] for record in held if record["worst"] is None]
+        summary.append((row, picked, at, missed, unmeasured))
     if not summary:
         raise DatasheetError("crossed.csv holds no row held at a crossed corner")
     return summary
@@ -1056,25 +1073,38 @@ The record of the crossed corners (doc/records/crossed.csv) is not built yet.
 """
     corners = list(dict.fromkeys(record["corner"] for record in results.crossed))
     lines = []
-    for row, picked, at, missed in crossed_summary(results):
-        status = f"missed at {', '.join(missed)}" if missed else "met at every crossed corner"
+    for row, picked, at, missed, unmeasured in crossed_summary(results):
+        parts = [f"missed at {', '.join(missed)}"] if missed else []
+        parts += [f"not measured at {', '.join(unmeasured)}"] if unmeasured else []
+        status = "; ".join(parts) if parts else "met at every crossed corner"
         lines.append([f"{row.name} ({row.unit})", limit_text(row), shown(picked, row.unit), at, status])
     return f"""### 4.9 Crossed corners
 
-The locked corners pair slow transistors with high R and C and fast ones with low R and C. `make crossed` runs every bench but nf_pad and sweep_r once at {len(corners)} further corners that cross those pairings within the specification's ranges ({", ".join(corners)}), on the extracted core and with the phase row's seeds. Their definitions and every value are in the generated record doc/crossed.md. The worst value over those corners of every row held there is listed below. ss_hot_low, where the phase balance once failed, is a corner of the front end's configuration and appears in the tables above.
+The locked corners pair slow transistors with high R and C and fast ones with low R and C. `make crossed` runs every bench but nf_pad and sweep_r once at {len(corners)} further corners that cross those pairings within the specification's ranges ({", ".join(corners)}), on the extracted core and with the phase row's seeds. Their definitions and every value are in the generated record doc/crossed.md. The worst value over those corners of every row held there is listed below, with the corners where it was missed or gave no value. ss_hot_low, where the phase balance once failed, is a corner of the front end's configuration and appears in the tables above.
 
 {table(["row", "limit", "worst", "at", "status"], lines)}
 
-Every miss is explained in Design failures (doc/failures.md).
+Every miss is explained in Design failures (doc/failures.md). {crossed_phase_text(results)}
 
 {phase_grid_text(results)}
 """
 
 
+def crossed_phase_text(results):
+    phases = [record for record in results.crossed if record["row"] == "phase" and record["worst"] is not None]
+    if not phases:
+        return "The phase row gave no value at a crossed corner."
+    top = max(phases, key=lambda record: record["worst"])
+    limit = find_row(results, "phase").maximum
+    return (f"The phase rows name their own corners, so doc/crossed.md shows their values in brackets. Over the "
+            f"seeds the worst at a crossed corner is {shown(top['worst'], 'deg')} deg at {top['corner']}, "
+            f"against {limit:g} deg.")
+
+
 def section_port(results):
     coverage = max(value.value for value in results.values if value.row == "coverage")
     supplies = [results.corner_details[corner]["vdd"] for corner in results.corners]
-    phase = max(value.value for value in results.values if value.row == "phase")
+    phase = max(value.value for value in results.values if value.row in PHASE_ROWS)
     port = [
         ["supply", "65 nm core supply", f"1.8 V, {min(supplies):g} to {max(supplies):g} V", "SKY130 1.8 V devices"],
         ["devices and P/N sizing", "65 nm inverters", "lvt N and P at L = 0.35 um, P/N width 2",
@@ -1084,10 +1114,11 @@ def section_port(results):
          "The load's own gds takes part of its current, so R = 2/g leaves O short of mirroring X "
          "(Design failures, section 6)."],
         ["phase balance", "suggested capacitor at the direct path",
-         "R_d and a transmission gate in parallel into C_bal on XP",
+         "R_d and a transmission gate in parallel, into C_bal as the gate capacitance of an lvt pair on XP",
          f"Delays XP by the unit stage's pole. The gate's share of the conductance follows g2 where the resistor "
-         f"corner runs against the transistors'. The phase error stays within {phase:.2f} deg over {results.seeds} "
-         f"seeds at every corner (section 4.6)."],
+         f"corner runs against the transistors', and C_bal follows the oxide of the lna_out inputs, not the MIM "
+         f"corner. The phase error stays within {phase:.2f} deg over {results.seeds} seeds at every corner "
+         f"(sections 4.6 and 4.9)."],
         ["tank capacitors", "0.5 and 1.2 pF, MOS switched",
          "2-bit bank of equal MIM units with their bottom plates on RFIN, a trim, lvt switches, res_high_po pull-ups to VDD",
          f"Equal units keep the binary steps even, and coverage stays within {coverage:.2f} dB at every corner. "
@@ -1141,9 +1172,9 @@ def section_layout(results):
                  "top plate on metal4 and leaving on the right edge"],
         ["lna_in", "Cc as a 2 by 2 array of 22.3 um units, RFIN entering on metal4, G taken off the array's edge at "
                    "two short points, Rb as a snake over the transconductor"],
-        ["lna_inv", "C_bal on the VSS rail under R_d, the transmission gate in a column of its own beside them, the "
-                    "two inverters side by side in the same orientation, XP and XN leaving as a pair of tracks "
-                    "through the same channel"],
+        ["lna_inv", "R_d at the left edge, C_bal's N and P gate capacitors in a column beside it and the "
+                    "transmission gate in the next, the two inverters side by side in the same orientation, XP and XN "
+                    "leaving as a pair of tracks through the same channel"],
         ["lna_out", "one row of N and one of P devices, common-centroid (load, transconductor for P, N, N, P, mirrored), "
                     "each transconductor split in two halves of five fingers and each load in two of two fingers, a "
                     "shorted dummy at each end, the nets on metal4 tracks between the rows"],
@@ -1186,7 +1217,21 @@ Every open item stands in signoff/pending and is printed by CI. The items are li
 {table(["item", "reason"], [[f"`{key}`", reason] for key, reason in results.pending])}
 """
     else:
-        text = "## 8 Open items\n\nsignoff/pending holds no item, so every row of both configurations is met and every part is built.\n"
+        text = "## 8 Open items\n\nsignoff/pending holds no item, so every binding and project row of both configurations is met and every part is built.\n"
+    stretch = [row for row in results.rows if row.stretch and results.status[row.name].startswith("missed")]
+    if stretch:
+        text += "\nThe stretch rows below are missed. They gate nothing, and signoff prints each as a note.\n\n"
+        text += table(["row", "limit", "tt", "view"],
+                      [[f"{row.name} ({row.unit})", limit_text(row), cell(summarize(results.of(row.name, "tt"), row.minimum,
+                                                                                   row.maximum), row.unit), view_of(row)]
+                       for row in stretch]) + "\n"
+    if results.crossed is not None:
+        listed = [[f"{row.name} ({row.unit})", ", ".join(missed), ", ".join(unmeasured)]
+                  for row, _, _, missed, unmeasured in crossed_summary(results) if missed or unmeasured]
+        if listed:
+            text += ("\nAt the crossed corners of section 4.9, which CI does not run, the rows below are missed or gave "
+                     "no value. Each is listed with its cause in Design failures (doc/failures.md).\n\n")
+            text += table(["row", "missed at", "no value at"], listed) + "\n"
     sections = {"linearity.csv": "4.7", "model.csv": "4.8", "crossed.csv": "4.9", "phase_grid.csv": "4.9"}
     for name in results.missing:
         text += f"\nThe record {name} in doc/records/ is not built yet, and section {sections[name]} says so.\n"

@@ -633,7 +633,11 @@ def crossed_results(kept, corner, rows):
         if found["Unit"] != row.unit:
             raise RecordError(f"{where}: the unit is {found['Unit']}, not {row.unit}")
         status = found["Status"] if row.corners is None or corner in row.corners else NOT_HELD
-        lines.append((corner, row.name, f"{log_number(found['Worst'], where):.5g}", row.unit, status))
+        if found["Status"].startswith("not measured"):
+            worst = ""
+        else:
+            worst = f"{log_number(found['Worst'], where):.5g}"
+        lines.append((corner, row.name, worst, row.unit, status))
     return lines, None
 
 
@@ -651,6 +655,8 @@ def crossed_document(corners, rows, lines, failed, when):
             line = by_key.get((name, row.name))
             if line is None:
                 cells.append("not run")
+            elif not line[2]:
+                cells.append("not measured")
             elif line[4] == NOT_HELD:
                 cells.append(f"({line[2]})")
             elif line[4].startswith("met"):
@@ -659,8 +665,8 @@ def crossed_document(corners, rows, lines, failed, when):
                 cells.append(f"{line[2]} {line[4].replace(' on the schematic', '')}")
         body.append([f"{row.name} ({row.unit})", datasheet.limit_text(row)] + cells)
 
-    misses = [[line[1], line[0], line[2], line[4]] for line in lines
-              if line[4] != NOT_HELD and not line[4].startswith("met")]
+    misses = [[line[1], line[0], line[2] or "none", line[4]] for line in lines
+              if not line[4].startswith("met") and (line[4] != NOT_HELD or not line[2])]
     miss_text = (table(["row", "corner", "worst", "status"], misses) if misses
                  else "No row held at a crossed corner was missed.")
     failed_text = ""
@@ -686,7 +692,7 @@ Every bench of the front end except nf_pad and sweep_r was run once at each corn
 
 ## 3 Misses
 
-The rows held at a crossed corner and missed there are listed below, with signoff's status. Each is explained in Design failures (doc/failures.md).
+The rows held at a crossed corner and missed there, and every row whose bench gave no value, are listed below with signoff's status. Each is explained in Design failures (doc/failures.md).
 
 {miss_text}{failed_text}
 """
@@ -727,6 +733,8 @@ def crossed(kept, corners_text, benches_text):
     print(f"record.py: {len(lines)} rows of {len(corners) - len(failed)} corners recorded in doc/records/crossed.csv")
     if failed:
         raise RecordError(f"no table at {', '.join(name for name, _ in failed)}")
+    if unmeasured := [f"{line[1]} at {line[0]}" for line in lines if not line[2]]:
+        raise RecordError(f"no value for {', '.join(unmeasured)}")
 
 
 # ------------------------------------------------------------------------------

@@ -254,7 +254,7 @@ def test_crossed_summary_takes_the_worst_corner_in_either_order(crossed_files, o
     _, _, results.rows = datasheet.read_config(datasheet.CONFIG)
     results.crossed = datasheet.read_record(crossed_files.parent / "records" / "crossed.csv",
                                             datasheet.crossed_columns())
-    summary = {row.name: (picked, at, missed) for row, picked, at, missed in datasheet.crossed_summary(results)}
+    summary = {row.name: (picked, at, missed) for row, picked, at, missed, _ in datasheet.crossed_summary(results)}
     assert summary["startup"] == (0.95, "fs_hot", [])
     assert summary["rin"] == (13.0, "sf_hot", [])
     assert "idd" not in summary
@@ -357,3 +357,12 @@ def test_phase_grid_garbled_log_fails(tmp_path, records):
     log.write_text("phase_signed_deg = 1,5\n")
     with pytest.raises(RecordError):
         record.phase_grid(tmp_path)
+
+
+def test_crossed_row_without_a_value_is_recorded_then_fails(crossed_files):
+    crossed_table(crossed_files, "fs_hot", WORST | {"startup": ""}, {"startup": "not measured"})
+    with pytest.raises(RecordError, match="no value for startup at fs_hot"):
+        record.crossed(crossed_files, "fs_hot", CROSSED_BENCHES)
+    lines = (crossed_files.parent / "records" / "crossed.csv").read_text().splitlines()
+    assert "fs_hot,startup,,us,not measured" in lines
+    assert "| startup | fs_hot | none | not measured |" in " ".join((crossed_files.parent / "crossed.md").read_text().split())
