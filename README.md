@@ -13,31 +13,31 @@ The circuit is hand-written SPICE in netlist/, one block a file, and the core is
 
 ## Results at tt
 
-The figures below come from `signoff run signoff/krabalunfront.toml` on 2026-12-20 (the CI run of this revision). Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), with the sampler loads as schematics because the sampler is a bench load and never drawn. signoff therefore labels these rows "met on the schematic", while the netlist it simulates for krabalunfront is Magic's extraction (cells.spice of each run). The stability, loops and g*R sweep benches drive the leaf schematics by design.
+The figures below come from `signoff run signoff/krabalunfront.toml` on 2026-12-20, run on this revision before its CI run. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), with the sampler loads as schematics because the sampler is a bench load and never drawn. signoff therefore labels these rows "met on the schematic", while the netlist it simulates for krabalunfront is Magic's extraction (cells.spice of each run). The stability, loops and g*R sweep benches drive the leaf schematics by design.
 
 | figure | limit | tt | view |
 |---|---|---|---|
-| peak gain per code, EMF to differential output | at least 22 dB | 25.5 to 27.8 dB | extracted |
-| coverage of 320 to 480 MHz, distance below nearest peak | at most 3 dB | 2.14 dB | extracted |
-| NF at 403.5 MHz, code 1 | at most 3.5 dB (stretch 2 dB) | 1.88 dB | extracted |
-| IIP3, tones at 400 and 410 MHz of -40 dBm | at least -26 dBm | -6.0 dBm | extracted |
-| H3 rejection per code | at least 26 dB | 31.9 to 38.4 dB | extracted |
-| balun phase error at 480 MHz, 30 mismatch seeds | at most 5 deg | 0.80 deg | extracted |
+| peak gain per code, EMF to differential output | at least 22 dB | 25.5 to 27.7 dB | extracted |
+| coverage of 320 to 480 MHz, distance below nearest peak | at most 3 dB | 2.13 dB | extracted |
+| NF at 403.5 MHz, code 1 | at most 3.5 dB (stretch 2 dB) | 1.87 dB | extracted |
+| IIP3, tones at 400 and 410 MHz of -40 dBm | at least -26 dBm | -6.2 dBm | extracted |
+| H3 rejection per code | at least 26 dB | 32.1 to 38.6 dB | extracted |
+| balun phase error at 480 MHz, 30 mismatch seeds | at most 5 deg | 0.46 deg | extracted |
 | supply current | at most 8 mA | 7.28 mA | extracted |
-| transient gain of a -60 dBm tone (function_tt) | at least 22 dB | 26.8 dB | extracted |
+| transient gain of a -60 dBm tone (function_tt) | at least 22 dB | 26.7 dB | extracted |
 | start-up settling | at most 1 us | 0.68 us | extracted |
 | settling after a code step (codestep) | at most 1 us | 0.74 us | extracted |
 | peaking of the active stages, 10 MHz to 3 GHz | at most 1 dB | 0.06 dB | schematic |
 | least loop phase margin (loops) | at least 45 deg | 86.0 deg | schematic |
-| IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 5.13 dB | schematic |
+| IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 4.84 dB, missed | schematic |
 | model peak gain against the transistors | at most 1 dB | 0.03 dB | model against extracted |
-| model's own peak gain per code (model_gain) | at least 22 dB | 25.5 to 27.8 dB | model |
+| model's own peak gain per code (model_gain) | at least 22 dB | 25.4 to 27.7 dB | model |
 
-The same run covers ss_hot, ss_cold and ff_cold, and every binding row is met there with the core extracted. The worst corner figures are in section 4 of the krabalunfront datasheet (doc/datasheet.md). The supply current follows the process, because every stage is a self-biased inverter. It is listed below for every corner (startup bench, extracted), although the specification bounds it at tt only.
+The same run covers ss_hot, ss_cold and ff_cold, and ss_hot_low (ss, 1.62 V, 85 C, low R and C), a corner that crosses the locked ones and where the phase row phase_crossed is held as well. Every binding row is met there with the core extracted. The stretch row iip3_cancellation misses its goal by 0.16 dB, the cost of the phase balance that holds over crossed corners (Design failures, sections 19 and 20). `make crossed` and `make phase-grid` record further corners in doc/crossed.md and doc/records/phase_grid.csv. The worst corner figures are in section 4 of the krabalunfront datasheet (doc/datasheet.md). The supply current follows the process, because every stage is a self-biased inverter. It is listed below for every corner (startup bench, extracted), although the specification bounds it at tt only.
 
-| corner | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| supply current (mA) | 7.28 | 4.07 | 2.86 | 12.55 |
+| corner | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
+|---|---|---|---|---|---|
+| supply current (mA) | 7.28 | 4.07 | 2.86 | 12.55 | 4.07 |
 
 ## Layout
 
@@ -60,7 +60,9 @@ Further targets are listed below.
 |---|---|
 | `make gds` | the core's GDS from layout/core.tcl |
 | `make core` | the GDS, `signoff run` on the core's configuration (DRC, LVS, extraction), then every bench at tt |
-| `make corners`, `make mc` | every bench at the four corners, and the balun with 30 mismatch seeds at each corner |
+| `make corners`, `make mc` | every bench at the five corners of the sign-off, and the balun with 30 mismatch seeds at each corner |
+| `make crossed` | every bench once at fourteen further corners that cross process, supply, temperature and the R and C corners, recorded in doc/crossed.md |
+| `make phase-grid` | the balun alone at 135 crossings of process, supply, temperature and the R and C corners in both views, then with 30 seeds at the ten corners at either end, recorded in doc/records/phase_grid.csv |
 | `make model CORNER=tt` | the model bench at one corner: fits the model from the extracted core, runs it under Verilator, and records the comparison and the linearity sweep in doc/records/ |
 | `make sweep-r` | IIP3 against g*R from 0.5 to 1.5 at tt on the schematic, every stage together and each alone, recorded in doc/sweep_r.md |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of both configurations and the records |
@@ -69,4 +71,4 @@ CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 ## Tools
 
-The project needs ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout, Verilator 5 with a C++ compiler, Python 3 with numpy and pytest (matplotlib and KLayout's Python module for `make datasheet`), GNU make, and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which runs the benches at every corner and judges each figure against the locked limits in signoff/krabalunfront.limits.toml, and which runs DRC, LVS and extraction on the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met and every part not built yet with its reason.
+The project needs ngspice 45, Magic 8.3 with the kit's device generators, netgen, KLayout, Verilator 5 with a C++ compiler, Python 3 with numpy, pytest and matplotlib (and KLayout's Python module for `make datasheet`), GNU make, and the SKY130 PDK under `$PDK_ROOT`. It also needs `signoff`, the sign-off command of this machine, which runs the benches at every corner and judges each figure against the locked limits in signoff/krabalunfront.limits.toml, and which runs DRC, LVS and extraction on the drawn core. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists every row not met and every part not built yet with its reason.

@@ -155,3 +155,11 @@ Fix: .ci/run installs matplotlib into its venv with pytest and numpy.
 lna_inv grew from 16.4 to 18.4 um in height for the transmission gate of section 19, which raised its XP and XN pins. The planted fault, XN's jog in the top cell placed on XP's, then left the two metal4 jogs at different heights, so nothing shorted and LVS matched under the fault (`signoff run signoff/krabalunfront_core.toml`, faults check failed).
 
 Fix: the planted layout fault is now XN's channel track in lna_inv set at XP's height, a line copied without its sign changed. LVS finds 20 nets in the layout against 21 in the schematic.
+
+## 23 Misses at crossed corners, listed
+
+`make crossed` runs every bench of the front end once at fourteen corners that cross the locked ones (doc/crossed.md). Every row held there is met except the cases below, which are listed and not mended.
+
+At ss_cold_low (ss, 1.62 V, -20 C, low R and C) the open bank shunts RFIN with 79.9 kOhm against the project's 80 kOhm goal (cap bench, bank schematic). The two pull-ups alone set that shunt, and the low R corner makes them 14% shorter. The code-step and start-up rows bound them from the other side at the high R corner (0.97 and 0.91 us at fs_hot against 1 us), so pull-ups 1% longer would meet the goal only by taking the same from those margins. NF at ss_cold_low, the figure that the goal protects, reads 2.02 dB against 3.5 dB.
+
+The model bench gave no value at four corners, so neither the model row nor model_gain is measured there. At fs_hot and fs_cold_lv the LNA's response from RFIN to the output falls more slowly at the top of the sweep than a second-order low pass, as a zero would make it, and the best fit stays 1.1 dB off, beyond the 1 dB that the fit allows. At fs_cold and tt_hot_lv the IM3 product of the two-tone run lies at 90 and 93 degrees to the fundamental, so the memoryless polynomial has no sign for a3. Both are limits of the model's form, the second-order LNA and the real cubic and fifth-order terms, and the model row is met at the five corners of the sign-off and at the other ten crossed corners (0.052 dB at most).

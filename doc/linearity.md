@@ -14,134 +14,134 @@ The input P1dB is a model figure. The 400 MHz tone alone is swept on the model f
 
 ## 2 Corner tt
 
-The figures of this section come from `make model CORNER=tt` of 2026-12-20 01:12 UTC. The transistor points are simulated on the extracted core, and the model's a3 = -0.3555 /V^2 and a5 = -207.87 /V^4 were fitted at code 1.
+The figures of this section come from `make model CORNER=tt` of 2026-12-20 09:54 UTC. The transistor points are simulated on the extracted core, and the model's a3 = -0.39441 /V^2 and a5 = -211.33 /V^4 were fitted at code 1.
 
 The recorded product at 390 MHz and the tone at 400 MHz are compared with the model below. Powers are in dBm, differences in dB, and IIP3 is P_in + (P_fund - P_IM3)/2 at each point.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -12.13          | -12.15      | -92.53         | -94.63     | -2.11                  | -4.80           | -3.76       |
-| -40.0 | -7.14           | -7.15       | -79.22         | -75.10     | +4.12                  | -3.96           | -6.03       |
-| -35.0 | -2.13           | -2.20       | -54.05         | -52.92     | +1.13                  | -9.04           | -9.64       |
+| -45.0 | -12.20          | -12.21      | -93.68         | -94.05     | -0.38                  | -4.26           | -4.08       |
+| -40.0 | -7.20           | -7.22       | -78.75         | -74.74     | +4.02                  | -4.23           | -6.24       |
+| -35.0 | -2.19           | -2.27       | -53.86         | -52.74     | +1.12                  | -9.17           | -9.77       |
 
 The product at 420 MHz and the tone at 410 MHz are compared in the same way below.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -12.39          | -12.38      | -90.74         | -94.96     | -4.22                  | -5.83           | -3.71       |
-| -40.0 | -7.40           | -7.39       | -75.42         | -75.41     | +0.01                  | -5.99           | -5.99       |
-| -35.0 | -2.39           | -2.44       | -53.16         | -53.21     | -0.05                  | -9.61           | -9.61       |
+| -45.0 | -12.45          | -12.45      | -91.19         | -94.39     | -3.20                  | -5.63           | -4.03       |
+| -40.0 | -7.46           | -7.46       | -75.06         | -75.05     | +0.00                  | -6.20           | -6.20       |
+| -35.0 | -2.45           | -2.50       | -52.98         | -53.04     | -0.05                  | -9.73           | -9.73       |
 
 The IM3 slopes of the extracted core between its points are listed below. A single-point IIP3 of the transistors is an intercept only at points joined by a slope marked yes.
 
 | product | P_in (dBm) | slope (dB/dB) | 3 within 0.3 |
 |---------|------------|---------------|--------------|
-| 390 MHz | -45 to -40 | 2.66          | no           |
-| 390 MHz | -40 to -35 | 5.03          | no           |
-| 420 MHz | -45 to -40 | 3.06          | yes          |
-| 420 MHz | -40 to -35 | 4.45          | no           |
+| 390 MHz | -45 to -40 | 2.99          | yes          |
+| 390 MHz | -40 to -35 | 4.98          | no           |
+| 420 MHz | -45 to -40 | 3.23          | yes          |
+| 420 MHz | -40 to -35 | 4.41          | no           |
 
 The model's intercept at 390 MHz and its compression point are listed below. Both are model figures.
 
 | figure                    | value      | read from                               |
 |---------------------------|------------|-----------------------------------------|
-| IIP3 from the slope-3 run | -2.77 dBm  | -50 to -49 dBm, 2 points                |
-| input P1dB, single tone   | -23.45 dBm | extrapolated from the fitted polynomial |
+| IIP3 from the slope-3 run | -3.16 dBm  | -50 to -49 dBm, 2 points                |
+| input P1dB, single tone   | -23.48 dBm | extrapolated from the fitted polynomial |
 
 The model points at 390 MHz are listed below with the IM3 slope to the next point. The points marked yes form the run that the intercept is read from, so the slope listed at its last point is the one that leads out of it.
 
 | P_in (dBm) | fund, model (dBm) | IM3, model (dBm) | slope to next (dB/dB) | in run |
 |------------|-------------------|------------------|-----------------------|--------|
-| -50.0      | -17.14            | -111.75          | 3.28                  | yes    |
-| -49.0      | -16.15            | -108.47          | 3.34                  | yes    |
-| -48.0      | -15.15            | -105.13          | 3.41                  |        |
-| -47.0      | -14.15            | -101.71          | 3.50                  |        |
-| -46.0      | -13.15            | -98.22           | 3.58                  |        |
-| -45.0      | -12.15            | -94.63           | 3.69                  |        |
-| -44.0      | -11.15            | -90.95           | 3.79                  |        |
-| -43.0      | -10.15            | -87.16           | 3.90                  |        |
-| -42.0      | -9.15             | -83.25           | 4.02                  |        |
-| -41.0      | -8.15             | -79.23           | 4.13                  |        |
-| -40.0      | -7.15             | -75.10           | 4.24                  |        |
-| -39.0      | -6.16             | -70.86           | 4.35                  |        |
-| -38.0      | -5.16             | -66.51           | 4.45                  |        |
-| -37.0      | -4.17             | -62.06           | 4.53                  |        |
-| -36.0      | -3.18             | -57.53           | 4.61                  |        |
-| -35.0      | -2.20             | -52.92           | 4.68                  |        |
-| -34.0      | -1.23             | -48.24           | 4.73                  |        |
-| -33.0      | -0.27             | -43.51           | 4.78                  |        |
-| -32.0      | 0.66              | -38.72           | 4.82                  |        |
-| -31.0      | 1.56              | -33.90           | 4.86                  |        |
-| -30.0      | 2.39              | -29.04           | 4.89                  |        |
-| -29.0      | 3.12              | -24.16           | 4.91                  |        |
-| -28.0      | 3.69              | -19.25           | 4.93                  |        |
-| -27.0      | 3.95              | -14.32           | 4.94                  |        |
-| -26.0      | 3.64              | -9.38            | 4.95                  |        |
-| -25.0      | 2.07              | -4.43            |                       |        |
+| -50.0      | -17.21            | -111.03          | 3.26                  | yes    |
+| -49.0      | -16.21            | -107.77          | 3.32                  | yes    |
+| -48.0      | -15.21            | -104.45          | 3.39                  |        |
+| -47.0      | -14.21            | -101.06          | 3.46                  |        |
+| -46.0      | -13.21            | -97.60           | 3.55                  |        |
+| -45.0      | -12.21            | -94.05           | 3.64                  |        |
+| -44.0      | -11.21            | -90.41           | 3.75                  |        |
+| -43.0      | -10.21            | -86.66           | 3.86                  |        |
+| -42.0      | -9.21             | -82.80           | 3.97                  |        |
+| -41.0      | -8.22             | -78.83           | 4.09                  |        |
+| -40.0      | -7.22             | -74.74           | 4.20                  |        |
+| -39.0      | -6.22             | -70.53           | 4.31                  |        |
+| -38.0      | -5.23             | -66.23           | 4.41                  |        |
+| -37.0      | -4.24             | -61.82           | 4.50                  |        |
+| -36.0      | -3.25             | -57.32           | 4.58                  |        |
+| -35.0      | -2.27             | -52.74           | 4.65                  |        |
+| -34.0      | -1.29             | -48.09           | 4.71                  |        |
+| -33.0      | -0.34             | -43.37           | 4.77                  |        |
+| -32.0      | 0.59              | -38.61           | 4.81                  |        |
+| -31.0      | 1.49              | -33.80           | 4.85                  |        |
+| -30.0      | 2.32              | -28.95           | 4.88                  |        |
+| -29.0      | 3.04              | -24.08           | 4.90                  |        |
+| -28.0      | 3.60              | -19.18           | 4.92                  |        |
+| -27.0      | 3.85              | -14.26           | 4.94                  |        |
+| -26.0      | 3.52              | -9.32            | 4.95                  |        |
+| -25.0      | 1.88              | -4.37            |                       |        |
 
 ## 3 Corner ss_cold
 
-The figures of this section come from `make model CORNER=ss_cold` of 2026-12-20 01:25 UTC. The transistor points are simulated on the extracted core, and the model's a3 = 24.853 /V^2 and a5 = -1747.8 /V^4 were fitted at code 1.
+The figures of this section come from `make model CORNER=ss_cold` of 2026-12-20 10:02 UTC. The transistor points are simulated on the extracted core, and the model's a3 = 25.484 /V^2 and a5 = -1758.7 /V^4 were fitted at code 1.
 
 The recorded product at 390 MHz and the tone at 400 MHz are compared with the model below. Powers are in dBm, differences in dB, and IIP3 is P_in + (P_fund - P_IM3)/2 at each point.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -14.21          | -14.15      | -67.75         | -65.07     | +2.68                  | -18.23          | -19.54      |
-| -40.0 | -9.11           | -9.01       | -51.83         | -51.03     | +0.80                  | -18.64          | -18.99      |
-| -35.0 | -3.86           | -3.71       | -40.65         | -40.04     | +0.62                  | -16.60          | -16.84      |
+| -45.0 | -14.24          | -14.18      | -67.48         | -64.88     | +2.60                  | -18.38          | -19.65      |
+| -40.0 | -9.15           | -9.03       | -51.62         | -50.82     | +0.80                  | -18.77          | -19.11      |
+| -35.0 | -3.89           | -3.73       | -40.32         | -39.71     | +0.61                  | -16.78          | -17.01      |
 
 The product at 420 MHz and the tone at 410 MHz are compared in the same way below.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -14.90          | -14.82      | -67.74         | -65.98     | +1.76                  | -18.58          | -19.42      |
-| -40.0 | -9.80           | -9.68       | -52.08         | -51.97     | +0.12                  | -18.86          | -18.86      |
-| -35.0 | -4.53           | -4.37       | -41.29         | -41.14     | +0.15                  | -16.62          | -16.62      |
+| -45.0 | -14.94          | -14.86      | -67.50         | -65.79     | +1.71                  | -18.72          | -19.53      |
+| -40.0 | -9.84           | -9.71       | -51.88         | -51.76     | +0.13                  | -18.98          | -18.97      |
+| -35.0 | -4.56           | -4.39       | -40.98         | -40.81     | +0.17                  | -16.79          | -16.79      |
 
 The IM3 slopes of the extracted core between its points are listed below. A single-point IIP3 of the transistors is an intercept only at points joined by a slope marked yes.
 
 | product | P_in (dBm) | slope (dB/dB) | 3 within 0.3 |
 |---------|------------|---------------|--------------|
-| 390 MHz | -45 to -40 | 3.18          | yes          |
-| 390 MHz | -40 to -35 | 2.23          | no           |
-| 420 MHz | -45 to -40 | 3.13          | yes          |
-| 420 MHz | -40 to -35 | 2.16          | no           |
+| 390 MHz | -45 to -40 | 3.17          | yes          |
+| 390 MHz | -40 to -35 | 2.26          | no           |
+| 420 MHz | -45 to -40 | 3.12          | yes          |
+| 420 MHz | -40 to -35 | 2.18          | no           |
 
 The model's intercept at 390 MHz and its compression point are listed below. Both are model figures.
 
 | figure                    | value      | read from                               |
 |---------------------------|------------|-----------------------------------------|
-| IIP3 from the slope-3 run | -19.47 dBm | -50 to -40 dBm, 11 points               |
-| input P1dB, single tone   | -23.96 dBm | extrapolated from the fitted polynomial |
+| IIP3 from the slope-3 run | -19.58 dBm | -50 to -40 dBm, 11 points               |
+| input P1dB, single tone   | -23.91 dBm | extrapolated from the fitted polynomial |
 
 The model points at 390 MHz are listed below with the IM3 slope to the next point. The points marked yes form the run that the intercept is read from, so the slope listed at its last point is the one that leads out of it.
 
 | P_in (dBm) | fund, model (dBm) | IM3, model (dBm) | slope to next (dB/dB) | in run |
 |------------|-------------------|------------------|-----------------------|--------|
-| -50.0      | -19.20            | -79.78           | 2.97                  | yes    |
-| -49.0      | -18.19            | -76.82           | 2.96                  | yes    |
-| -48.0      | -17.18            | -73.86           | 2.95                  | yes    |
-| -47.0      | -16.17            | -70.91           | 2.93                  | yes    |
-| -46.0      | -15.16            | -67.98           | 2.91                  | yes    |
-| -45.0      | -14.15            | -65.07           | 2.89                  | yes    |
-| -44.0      | -13.13            | -62.18           | 2.86                  | yes    |
-| -43.0      | -12.11            | -59.32           | 2.82                  | yes    |
-| -42.0      | -11.08            | -56.50           | 2.77                  | yes    |
-| -41.0      | -10.04            | -53.73           | 2.70                  | yes    |
-| -40.0      | -9.01             | -51.03           | 2.61                  | yes    |
-| -39.0      | -7.96             | -48.42           | 2.48                  |        |
-| -38.0      | -6.90             | -45.94           | 2.29                  |        |
-| -37.0      | -5.84             | -43.65           | 2.02                  |        |
-| -36.0      | -4.78             | -41.63           | 1.59                  |        |
-| -35.0      | -3.71             | -40.04           | 0.82                  |        |
-| -34.0      | -2.66             | -39.22           | -0.87                 |        |
-| -33.0      | -1.63             | -40.09           | -7.64                 |        |
-| -32.0      | -0.66             | -47.73           | 9.14                  |        |
-| -31.0      | 0.19              | -38.59           | 12.19                 |        |
-| -30.0      | 0.83              | -26.40           | 8.21                  |        |
-| -29.0      | 1.04              | -18.19           | 6.91                  |        |
-| -28.0      | 0.36              | -11.29           | 6.26                  |        |
-| -27.0      | -2.73             | -5.02            | 5.89                  |        |
-| -26.0      | -31.28            | 0.86             | 5.64                  |        |
-| -25.0      | 4.22              | 6.51             |                       |        |
+| -50.0      | -19.23            | -79.60           | 2.97                  | yes    |
+| -49.0      | -18.22            | -76.63           | 2.96                  | yes    |
+| -48.0      | -17.21            | -73.67           | 2.95                  | yes    |
+| -47.0      | -16.21            | -70.73           | 2.93                  | yes    |
+| -46.0      | -15.19            | -67.79           | 2.92                  | yes    |
+| -45.0      | -14.18            | -64.88           | 2.89                  | yes    |
+| -44.0      | -13.16            | -61.98           | 2.86                  | yes    |
+| -43.0      | -12.14            | -59.12           | 2.83                  | yes    |
+| -42.0      | -11.11            | -56.30           | 2.77                  | yes    |
+| -41.0      | -10.07            | -53.52           | 2.71                  | yes    |
+| -40.0      | -9.03             | -50.82           | 2.62                  | yes    |
+| -39.0      | -7.99             | -48.20           | 2.49                  |        |
+| -38.0      | -6.93             | -45.71           | 2.31                  |        |
+| -37.0      | -5.87             | -43.40           | 2.05                  |        |
+| -36.0      | -4.80             | -41.35           | 1.63                  |        |
+| -35.0      | -3.73             | -39.71           | 0.90                  |        |
+| -34.0      | -2.67             | -38.81           | -0.66                 |        |
+| -33.0      | -1.64             | -39.47           | -6.34                 |        |
+| -32.0      | -0.67             | -45.81           | 6.12                  |        |
+| -31.0      | 0.20              | -39.69           | 12.93                 |        |
+| -30.0      | 0.84              | -26.76           | 8.38                  |        |
+| -29.0      | 1.06              | -18.38           | 6.98                  |        |
+| -28.0      | 0.41              | -11.40           | 6.30                  |        |
+| -27.0      | -2.63             | -5.09            | 5.91                  |        |
+| -26.0      | -37.14            | 0.82             | 5.66                  |        |
+| -25.0      | 4.12              | 6.48             |                       |        |
