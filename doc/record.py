@@ -20,9 +20,11 @@ PLOTS = DOC / "plots"
 
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(DOC))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import datasheet  # noqa: E402
 from datasheet import table  # noqa: E402
+import phase_grid as grid  # noqa: E402
 from measure import MeasureError, model_fit, number  # noqa: E402
 
 
@@ -746,9 +748,7 @@ PHASE_VIEWS       = ("schematic", "extracted")
 
 
 def grid_names():
-    sys.path.insert(0, str(ROOT / "bench"))
-    import phase_grid
-    return [name for name, *_ in phase_grid.corners()]
+    return [name for name, *_ in grid.corners()]
 
 
 def signed_phases(folder):
