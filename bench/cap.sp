@@ -3,17 +3,18 @@ krabalunfront cap bench
 * cap.sp   tank capacitance at RFIN and shunt resistances
 * ==============================================================================
 
-.param code0=0 code1=0
+.param code0=0 code1=0 trim=1
 .include ../netlist/krabalunfront.sp
 
 vdd   vdd   0     {vdd}
 vc0   code0 0     {code0*vdd}
 vc1   code1 0     {code1*vdd}
+vtr   trim  0     {trim*vdd}
 
 * whole front end with pad, driven at RFIN
 vrf   rfin  0     dc 0 ac 1
 cpad  rfin  0     0.15p
-xdut  rfin  code0 code1 outp outn vdd 0 krabalunfront
+xdut  rfin  code0 code1 trim outp outn vdd 0 krabalunfront
 .include samplers.sp
 
 * lna_in alone with its real load chain
@@ -26,7 +27,7 @@ xasn  aoutn ck 0 sampler
 
 * bank alone
 vbk   bin   0     dc 0 ac 1
-xbk   bin   code0 code1 vdd 0 bank
+xbk   bin   code0 code1 trim vdd 0 bank
 
 .control
 set num_threads=1
@@ -63,5 +64,17 @@ end
 * tuning span between the band edges, carried as variables across plots
 let span = $c3_pf - $c0_pf
 echo span_pf = $&span
+
+* capacitance that TRIM low removes, code 0 at 480 MHz
+alterparam code0 = 0
+alterparam code1 = 0
+alterparam trim = 0
+reset
+ac lin 1 480e6 480e6
+let ctrim = $c0_pf - imag(-i(vrf))/(2*pi*480e6)*1e12
+echo c_trim_pf = $&ctrim
+ac lin 1 403.5e6 403.5e6
+let rbank = 1/real(-i(vbk))/1000
+echo rbank_board_kohm = $&rbank
 .endc
 .end

@@ -71,7 +71,7 @@ foreach step 0 1
   let s1final = s1[iend]
 
   * A switch node that did not swing means the code never reached the bank.
-  if abs(s0final - s0[istep]) < supply/2 or abs(s1final - s1[istep]) < supply/2
+  if abs(s0final - s0[istep]) < supply/8 or abs(s1final - s1[istep]) < supply/8
     echo error: bank switch nodes did not follow code step $step
     quit 1
   end

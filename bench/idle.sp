@@ -15,7 +15,7 @@ vemf  emf   0     dc 0
 vc0   code0 0     dc 0
 vc1   code1 0     dc 0
 vdd   vdd   0     pwl(0 0 100n {vdd})
-xdut  rfin  code0 code1 outp outn vdd 0 krabalunfront
+xdut  rfin  code0 code1 vdd outp outn vdd 0 krabalunfront
 
 .control
 set num_threads=1

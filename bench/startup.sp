@@ -21,7 +21,7 @@ let tol = 0.01*vfin
 
 * last excursion beyond 1% of vdd, over every self-biased node
 let tlast = 0
-foreach n xdut.xlna_in.g xdut.x1 xdut.xlna_in.o1 xdut.xp xdut.xn xdut.xlna_inv.o2 outp outn xdut.xlna_out.o3p xdut.xlna_out.o3n xdut.xbank.s0 xdut.xbank.s1
+foreach n xdut.xlna_in.g xdut.x1 xdut.xlna_in.o1 xdut.xp xdut.xn xdut.xlna_inv.o2 outp outn xdut.xlna_out.o3p xdut.xlna_out.o3n xdut.xbank.s0 xdut.xbank.s1 xdut.xbank.st
   let wave = v($n)
   let final = wave[length(wave) - 1]
   let viol = abs(wave - final) gt tol

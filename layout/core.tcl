@@ -68,6 +68,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Stack from a narrow contact on li up to a metal5 landing of full width
+proc landing {x y} {
+    stack $x $y li metal4 0.17 1.6
+    stack $x $y metal4 metal5 1.3 1.3
+}
+
 # Leaf port: painted, labelled and recorded in the leaf's pin dict
 proc terminal {var name layer x1 y1 x2 y2} {
     upvar $var pins
@@ -298,11 +304,14 @@ proc draw_bank {} {
     set bit_y     {0.3 24.8}
     set unit0_y   3.6
     set trim_y    3.15
-    set trim      15.0
+    set trim      6.9
     set top_y     21.85
     set band_y    38.25
-    set width     56.8
-    set height    48.0
+    set trim_bit  36.3
+    set column_x  58.6
+    set pb_y      48.2
+    set width     93.0
+    set height    52.0
 
     # --------------------------------------------------------------------------
     # Rails and straps
@@ -372,6 +381,8 @@ proc draw_bank {} {
         rect metal2 $gx [lindex $gb 2] [lindex $gb 0] [lindex $gb 3]
         rect metal2 $gx [lindex $gb 2] [expr {$gx + 0.28}] [lindex $gt 3]
         dict set riser [dict get $sw cx] $gx
+        set net [expr {$sw eq $sw0 ? "G0" : "G1"}]
+        probe inner $net metal2 $gx [lindex $gb 3] [expr {$gx + 0.28}] [expr {[lindex $gb 3] + 0.3}]
 
         set s [dict get $sw S]
         rect metal3 $vss_x [expr {$sw eq $sw0 ? 0 : [lindex $s 2]}] [dict get $sw xr] [lindex $s 3]
@@ -409,10 +420,14 @@ proc draw_bank {} {
     set pu0_x [expr {([lindex $riser_x 0] + [lindex $riser_x 1]) / 2.0 - 0.74}]
     device sky130_fd_pr__res_high_po_0p35 xpu0 $pu0_x $band_y l $seg0 nx 47 snake 1
 
-    # xpu1: VDD at the first segment's foot, S1 at the last segment's head.
+    # xpu1: PB at the first segment's foot, S1 at the last segment's head.
     # S1 rises on metal4 over sw1's edge and crosses the S0 riser once into
-    # the S1 stack, which keeps S0 to S1 coupling low.
-    stack [expr {$pu1_x + 0.74}] [expr {$pu1_y + 1.645}] li metal3 0.17 1.6
+    # the S1 stack, which keeps S0 to S1 coupling low. PB passes under the
+    # VDD strap on metal2 to the PB bus on metal5 at the left edge.
+    set foot_y [expr {$pu1_y + 1.645}]
+    stack [expr {$pu1_x + 0.74}] $foot_y li metal2 0.17 1.6
+    rect metal2 0.4 [expr {$foot_y - 0.45}] [expr {$pu1_x + 0.92}] [expr {$foot_y + 0.45}]
+    stack 0.9 $foot_y metal2 metal5 0.5 0.5
     set s1_x [expr {$pu1_x + 0.74 + 14 * 0.83}]
     set s1_y [expr {$pu1_y + $seg1 + 0.565 - 1.08}]
     stack $s1_x $s1_y li metal4 0.17 1.6
@@ -420,14 +435,15 @@ proc draw_bank {} {
     rect metal4 [expr {$s1_x - 0.21}] [expr {[dict get $node S1] - 0.5}] [lindex $stack_x 0] [expr {[dict get $node S1] + 0.5}]
 
     # xpu0: S0 at the first segment's foot, down the riser to the S0 stack,
-    # and VDD at the last segment's head
+    # and PB at the last segment's head, up to the PB bus
     set riser_mid [expr {([lindex $riser_x 0] + [lindex $riser_x 1]) / 2.0}]
     stack $riser_mid [expr {$band_y + 1.645}] li metal3 0.17 1.6
     rect metal3 [lindex $riser_x 0] [dict get $node S0] [lindex $riser_x 1] [expr {$band_y + 2.5}]
     set vdd0_x [expr {$pu0_x + 0.74 + 46 * 0.83}]
     set head0  [expr {$band_y + $seg0 + 0.565}]
     stack $vdd0_x [expr {$head0 - 1.08}] li metal3 0.17 1.6
-    rect metal3 [expr {$vdd0_x - 0.21}] [expr {$head0 - 1.88}] [expr {$vdd0_x + 0.21}] [expr {$height - 1.0}]
+    rect metal3 [expr {$vdd0_x - 0.21}] [expr {$head0 - 1.88}] [expr {$vdd0_x + 0.21}] [expr {$pb_y + 0.3}]
+    stack $vdd0_x $pb_y metal3 metal5
 
     # p-tap rings to VSS
     stack 10.5 $pu1_y li metal3 2.0 0.17
@@ -444,7 +460,7 @@ proc draw_bank {} {
     # and G leaves from its drains to the switch's gate riser.
 
     set pins {}
-    foreach bit {0 1} base $bit_y {
+    foreach bit {0 1 t} base [list {*}$bit_y $trim_bit] pin {CODE0 CODE1 TRIM} {
         set stage_b_x [expr {$stage_a_x + 1.25}]
         set nb [mos nfet_01v8 xn${bit}b $stage_b_x $base 2 0.15 2 {S D}]
         set pb [mos pfet_01v8 xp${bit}b $stage_b_x [expr {$base + 4.37}] 4 0.15 2 {D S}]
@@ -480,11 +496,11 @@ proc draw_bank {} {
         rect metal1 [expr {$ax - 0.525}] [expr {$ncy - 0.745}] [expr {$ax + 0.145}] [expr {$ncy - 0.37}]
         rect metal2 [expr {$ax - 0.525}] [expr {$ncy - 0.745}] [expr {$ax - 0.155}] [expr {$ncy - 0.375}]
         rect via1 [expr {$ax - 0.47}] [expr {$ncy - 0.69}] [expr {$ax - 0.21}] [expr {$ncy - 0.43}]
-        set in_y [expr {$bit ? $ncy - 0.56 : 3.3}]
+        set in_y [expr {$bit eq "0" ? 3.3 : $ncy - 0.56}]
         rect metal2 0.4 [expr {$ncy - 0.745}] [expr {$ax - 0.155}] [expr {$ncy - 0.375}]
         rect metal2 0.4 [expr {min($ncy - 0.745, $in_y - 0.3)}] 0.8 [expr {max($ncy - 0.375, $in_y + 0.3)}]
         stack 0.6 $in_y metal2 metal3
-        terminal pins CODE$bit metal3 0 [expr {$in_y - 0.5}] 1.2 [expr {$in_y + 0.5}]
+        terminal pins $pin metal3 0 [expr {$in_y - 0.5}] 1.2 [expr {$in_y + 0.5}]
 
         # B: first drains, then the second inverter's bars
         set b1 [expr {$ax + 0.09}]
@@ -504,9 +520,13 @@ proc draw_bank {} {
         rect metal2 [lindex $dn 0] [lindex $dn 2] [expr {$gx + 0.3}] [lindex $dn 3]
         rect metal2 [lindex $dp 0] [lindex $dp 2] [expr {$gx + 0.3}] [lindex $dp 3]
         rect metal2 $gx [lindex $dn 2] [expr {$gx + 0.3}] [lindex $dp 3]
-        set sw [expr {$bit ? $sw1 : $sw0}]
         set gy [expr {([lindex [dict get $nb G] 3] + [lindex [dict get $pb GB] 2]) / 2.0}]
-        rect metal2 $gx [expr {$gy - 0.15}] [dict get $riser [dict get $sw cx]] [expr {$gy + 0.15}]
+        if {$bit eq "t"} {
+            dict set node GT [list [expr {$gx + 0.3}] $gy]
+        } else {
+            set sw [expr {$bit ? $sw1 : $sw0}]
+            rect metal2 $gx [expr {$gy - 0.15}] [dict get $riser [dict get $sw cx]] [expr {$gy + 0.15}]
+        }
 
         # sources: the pfet's bus under a VDD plate from the strap, the
         # nfet's under a VSS plate from its strap
@@ -522,6 +542,105 @@ proc draw_bank {} {
         # one n-well over both pfets
         rect nwell [expr {$ax - 1.055}] [expr {$pcy - 1.515}] [expr {[dict get $pb xr] + 0.265}] [expr {[dict get $pb yt] + 0.265}]
     }
+
+    # --------------------------------------------------------------------------
+    # Trim branch and open-node bias
+    # --------------------------------------------------------------------------
+    # A column right of the array: the trim unit over the RFIN bus with its
+    # switch above it, then xput and the divider. The unit's strip, which is
+    # RFIN, drops to the bus on metal4. ST joins the unit's top-plate tab,
+    # the switch's drain and xput on metal5 over the unit. GT and PB run on
+    # metal5 over the array, clear of the S1 bridge.
+
+    set unit_y  17.0
+    set unit    13.0
+    set sw_y    32.0
+    set res_x   77.5
+    set strap_x {75.9 77.3}
+
+    device sky130_fd_pr__cap_mim_m3_1 xcut $column_x $unit_y w $unit l $unit
+    set strip [expr {$column_x + $unit + 1.36}]
+    rect metal4 $strip 14.5 [expr {$strip + 0.48}] [expr {$unit_y + 0.5}]
+
+    set swt [mos nfet_01v8_lvt xswt $column_x $sw_y 12 0.15 32 {D S}]
+
+    # ST: tab over the unit's top edge, up to the drain bus
+    set tab_x [expr {$column_x + 5.8}]
+    set d [dict get $swt D]
+    set dy [expr {([lindex $d 2] + [lindex $d 3]) / 2.0}]
+    rect metal4 [expr {$tab_x - 1.4}] [expr {$unit_y + $unit - 0.6}] [expr {$tab_x + 1.4}] [expr {$dy + 0.25}]
+    stack $tab_x $dy metal2 metal4 2.4 1.8
+    set st_y [expr {$unit_y + $unit + 1.6}]
+    stack $tab_x $st_y metal4 metal5 2.6 1.3
+    probe inner ST metal4 [expr {$tab_x - 1.2}] [expr {$unit_y + $unit}] [expr {$tab_x - 0.6}] [expr {$unit_y + $unit + 0.6}]
+
+    # GT: both gate bars to a riser left of the ring, up to metal5
+    set gt [dict get $swt G]
+    set gb [dict get $swt GB]
+    set gx [expr {[dict get $swt xl] - 0.55}]
+    rect metal2 $gx [lindex $gt 2] [lindex $gt 0] [lindex $gt 3]
+    rect metal2 $gx [lindex $gb 2] [lindex $gb 0] [lindex $gb 3]
+    rect metal2 $gx [lindex $gb 2] [expr {$gx + 0.28}] [lindex $gt 3]
+    probe inner GT metal2 $gx [lindex $gb 3] [expr {$gx + 0.28}] [expr {[lindex $gb 3] + 0.3}]
+    set gt_y 44.8
+    set gsx [expr {$gx - 0.7}]
+    rect metal2 [expr {$gsx - 0.3}] [expr {$gt_y - 0.3}] [expr {$gx + 0.28}] [expr {$gt_y + 0.3}]
+    stack $gsx $gt_y metal2 metal5 0.5 0.5
+    lassign [dict get $node GT] gtx gty
+    set gtx [expr {$gtx - 0.15}]
+    stack $gtx $gty metal2 metal5 0.5 0.5
+    rect metal5 [expr {$gtx - 0.8}] [expr {$gty - 0.74}] [expr {$gtx + 0.8}] [expr {$gt_y + 0.8}]
+    rect metal5 [expr {$gtx - 0.8}] [expr {$gt_y - 0.8}] [expr {$gsx + 0.8}] [expr {$gt_y + 0.8}]
+
+    # switch source to the VSS strap between the columns
+    set s [dict get $swt S]
+    rect metal3 [lindex $s 0] [lindex $s 2] [lindex $strap_x 1] [lindex $s 3]
+    stack [expr {([lindex $s 0] + [lindex $s 1]) / 2.0}] [expr {([lindex $s 2] + [lindex $s 3]) / 2.0}] \
+        metal2 metal3 [expr {[lindex $s 1] - [lindex $s 0] - 0.2}] [expr {[lindex $s 3] - [lindex $s 2] - 0.2}]
+    rect metal3 [lindex $strap_x 0] 0 [lindex $strap_x 1] [lindex $s 3]
+
+    # xput, ST at the foot and PB at the head
+    device sky130_fd_pr__res_high_po_0p35 xput $res_x $unit_y l 9.64 nx 15 snake 1
+    set foot_x [expr {$res_x + 0.74}]
+    set put_y  [expr {$unit_y + 1.645}]
+    landing $foot_x $put_y
+    rect metal5 [expr {$foot_x - 0.8}] [expr {$put_y - 0.8}] [expr {$foot_x + 0.8}] [expr {$st_y + 0.8}]
+    rect metal5 [expr {$tab_x - 1.3}] [expr {$st_y - 0.8}] [expr {$foot_x + 0.8}] [expr {$st_y + 0.8}]
+    set pb_x  [expr {$foot_x + 14 * 0.83}]
+    set put_h [expr {$unit_y + 9.64 + 0.565 - 1.08}]
+    landing $pb_x $put_h
+    rect metal5 [expr {$pb_x - 0.8}] [expr {$put_h - 0.8}] [expr {$pb_x + 0.8}] [expr {$pb_y + 0.8}]
+
+    # divider: xda from VDD to PB, xdb from PB to VSS at its ring
+    set div_y 34.6
+    device sky130_fd_pr__res_high_po_0p35 xda $res_x $div_y l 9.05 nx 7 snake 1
+    device sky130_fd_pr__res_high_po_0p35 xdb [expr {$res_x + 7.2}] $div_y l 7.97 nx 3 snake 1
+    set da_foot [expr {$div_y + 1.645}]
+    landing $foot_x $da_foot
+    set db_x [expr {$res_x + 7.2 + 0.74}]
+    landing $db_x $da_foot
+    rect metal5 [expr {$foot_x - 0.8}] [expr {$da_foot - 0.8}] [expr {$pb_x + 0.8}] [expr {$da_foot + 0.8}]
+    set da_head [expr {$div_y + 9.05 + 0.565 - 1.08}]
+    set da_x [expr {$foot_x + 6 * 0.83}]
+    stack $da_x $da_head li metal3 0.17 1.6
+    rect metal3 [expr {$da_x - 0.21}] [expr {$da_head - 0.8}] [expr {$da_x + 0.21}] [expr {$height - 1.0}]
+    set db_head [expr {$div_y + 7.97 + 0.565 - 1.08}]
+    set db_end [expr {$db_x + 2 * 0.83}]
+    stack $db_end $db_head li metal2 0.17 1.6
+    select cell xdb
+    set ring_x [expr {[lindex [box values] 2] / 200.0 - 0.265}]
+    rect metal2 [expr {$db_end - 0.18}] [expr {$db_head - 0.3}] [expr {$ring_x + 0.2}] [expr {$db_head + 0.3}]
+    stack $ring_x $db_head li metal2 0.17 0.6
+
+    # rings of the column to the VSS strap
+    foreach y [list [expr {$unit_y + 6.0}] [expr {$div_y + 6.0}]] {
+        stack $res_x $y li metal3 0.17 1.0
+    }
+
+    # PB bus on metal5, down the left edge to xpu1's foot
+    rect metal5 0.1 [expr {$foot_y - 0.74}] 1.7 [expr {$pb_y + 0.8}]
+    rect metal5 0.1 [expr {$pb_y - 0.8}] [expr {$pb_x + 0.8}] [expr {$pb_y + 0.8}]
+    probe inner PB metal5 0.3 20.0 1.5 21.0
 
     # --------------------------------------------------------------------------
     # Pins
@@ -1142,7 +1261,7 @@ proc draw_top {} {
     # ports, in the parent netlist's order
     lassign [centre $rfin_a] xa ya
     pin RFIN metal4 [expr {$xa - 1.0}] [expr {$ya - 1.0}] [expr {$xa + 1.0}] [expr {$ya + 1.0}]
-    foreach {name leaf} {CODE0 bank CODE1 bank OUTP lna_out OUTN lna_out} {
+    foreach {name leaf} {CODE0 bank CODE1 bank TRIM bank OUTP lna_out OUTN lna_out} {
         pin $name {*}[moved $pins($leaf) $name $at($leaf) 0]
     }
     pin VDD metal3 0 $ybus $width [expr {$ybus + $rail}]
@@ -1154,7 +1273,8 @@ proc draw_top {} {
         setbox $x1 $y1 $x2 $y2
         label $name c $layer
     }
-    foreach {name leaf} {G lna_in O1 lna_in O2 lna_inv O3P lna_out O3N lna_out S0 bank S1 bank} {
+    foreach {name leaf} {G lna_in O1 lna_in O2 lna_inv O3P lna_out O3N lna_out S0 bank S1 bank \
+                         G0 bank G1 bank ST bank GT bank PB bank} {
         lassign [moved $pins($leaf) $name $at($leaf) 0] layer x1 y1 x2 y2
         setbox $x1 $y1 $x2 $y2
         label x${leaf}_$name c $layer
