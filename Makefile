@@ -2,6 +2,7 @@
 # Makefile   benches, sweeps, datasheet and sign-off of krabalunfront
 # ==============================================================================
 
+SHELL     := /bin/bash
 CONFIG    := signoff/krabalunfront.toml
 CORE      := signoff/krabalunfront_core.toml
 GDS       := build/gds/krabalunfront.gds
@@ -138,7 +139,8 @@ check: test $(GDS)
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  TIMEFORMAT="$$config: wall %R s, CPU %U s user and %S s system"; \
+	  time signoff run $$config || status=1; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status

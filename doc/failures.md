@@ -163,3 +163,17 @@ Fix: the planted layout fault is now XN's channel track in lna_inv set at XP's h
 At ss_cold_low (ss, 1.62 V, -20 C, low R and C) the open bank shunts RFIN with 79.9 kOhm against the project's 80 kOhm goal (cap bench, bank schematic). The two pull-ups alone set that shunt, and the low R corner makes them 14% shorter. The code-step and start-up rows bound them from the other side at the high R corner (0.97 and 0.91 us at fs_hot against 1 us), so pull-ups 1% longer would meet the goal only by taking the same from those margins. NF at ss_cold_low, the figure that the goal protects, reads 2.02 dB against 3.5 dB.
 
 The model bench gave no value at four corners, so neither the model row nor model_gain is measured there. At fs_hot and fs_cold_lv the LNA's response from RFIN to the output falls more slowly at the top of the sweep than a second-order low pass, as a zero would make it, and the best fit stays 1.1 dB off, beyond the 1 dB that the fit allows. At fs_cold and tt_hot_lv the IM3 product of the two-tone run lies at 90 and 93 degrees to the fundamental, so the memoryless polynomial has no sign for a3. Both are limits of the model's form, the second-order LNA and the real cubic and fifth-order terms, and the model row is met at the five corners of the sign-off and at the other ten crossed corners (0.052 dB at most).
+
+## 24 Board capacitance at RFIN, and the trim unit's loss
+
+With 0.18 pF of board and ESD capacitance beyond the pad, coverage of 320 to 480 MHz reached 3.04 dB at ss_hot (ac bench with the pad raised to stand in for the board, schematic with 0.15 pF added for the extracted bottom plates). A board commonly adds 0.2 to 0.3 pF. Three ways to give the bank that room were tried, at the five corners of the sign-off on the schematic.
+
+| attempt | what it gave |
+|---|---|
+| a wider bank, units of 16.3 um and the fixed trim cut so that code 0 is 0.90 pF with the pad | with no board, code 0 peaked at 524 MHz and the dip between codes 0 and 1 deepened; the locked coverage row read 3.04 to 3.23 dB at tt, ss_hot and ss_cold |
+| a trim unit of 0.23 pF out through its own 16 um switch (45 Ohm) | the switch, on with no board, is in series with the unit, and its loss R (w C)^2 appears at RFIN at every code. The open bank's shunt fell from 96 to 39 kOhm at tt against the 80 kOhm goal; a 384 um switch still left 73 kOhm at ss_hot_low, where the goal had only 2.6% of margin before |
+| an inversion-mode gate capacitor of nfet_01v8_lvt (80 um, L 0.25 um), its gate switched by the driver | 0.16 pF switched and 0.93 MOhm of its own shunt at tt, but the driver's 250 Ohm lies in series with the gate, and the open bank read 28 kOhm; AC-grounding the gate would take about 2 pF of MIM |
+
+The open bank's shunt was the binding figure, and a part of it was not the pull-ups. At 85 C and 1.62 V the off switches, whose drains sat at VDD, conducted by drain-induced leakage. A divider now biases every open switch node at VDD/4 (PB, 24 uA), which removes that leakage and settles a code step in ln 25 time constants where VDD took ln 100. With it the trim unit's 384 um switch (1.9 Ohm) leaves 81.3 kOhm at ss_hot_low and 88.8 to 94.6 kOhm at the other corners. Raising the divider's own resistance to lengthen the pull-up path was tried too, and gave nothing, because the pull-up snakes' capacitance grounds PB at 403.5 MHz.
+
+Fix: TRIM switches a 13 um trim unit (0.20 pF out at tt, 0.17 to 0.24 pF over the MIM corners) through the 384 um switch and its own driver, and the open switch nodes sit at VDD/4. The fixed trim was re-centred on the extracted core (9.0 to 6.9 um): code 0 1.069 pF and code 3 2.526 pF at tt. The code step now settles in 0.76 us and start-up in 0.68 us at ss_hot, against 0.94 and 0.88 us before, and NF at ss_hot reads 3.14 dB against 3.10 dB (all extracted). The sanity check in the codestep bench, that a switch node moved at all, now asks for an eighth of the supply, because an open node rises to VDD/4.
