@@ -10,6 +10,7 @@ cpad  rfin  0     0.15p
 
 rc0   code0 c0pin 100
 rc1   code1 c1pin 100
-xdut  rfin  c0pin c1pin outp outn vdd 0 krabalunfront
+vlna  vddlna vdd  dc 0 ac 0
+xdut  rfin  c0pin c1pin outp outn vddlna 0 krabalunfront
 
 .include samplers.sp
