@@ -17,7 +17,10 @@ CROSSED_CORNERS := ss_cold_hv ss_cold_low ff_hot_lv ff_hot_lv_high ff_hot_hv ff_
                    sf_hot fs_hot sf_cold fs_cold fs_cold_lv sf_cold_lv tt_hot_lv tt_cold_hv
 CROSSED_BENCHES := ac cap noise twotone balun func startup stab codestep loops model
 
-.PHONY: tt corners mc gds core model sweep-r crossed phase-grid datasheet test check
+SURROUNDINGS    := bench/surroundings.toml
+BLOCKER_CORNERS := tt ff_cold
+
+.PHONY: tt corners mc gds core model sweep-r crossed phase-grid supply blocker datasheet test check
 
 # ------------------------------------------------------------------------------
 # Benches, on the extracted core
@@ -120,6 +123,26 @@ phase-grid: $(GDS)
 	signoff sim $(GRID)/grid.toml balun --schematic --corner $$ends -j 8 --out $(GRID)/schematic_seeds \
 	  > $(GRID)/schematic_seeds.log 2>&1 || status=1; \
 	python3 doc/record.py phase-grid $(GRID) || status=1; \
+	exit $$status
+
+# The supply and blocker benches have no rows, so signoff sim runs them from
+# their own configuration. Every corner is recorded, a failed one too, before
+# the exit status is passed on.
+supply: $(GDS)
+	@rm -rf build/supply; status=0; \
+	signoff sim $(SURROUNDINGS) supply --corner $$(echo $(CORNERS) | tr ' ' ,) -j 2 --out build/supply || status=1; \
+	python3 doc/record.py supply build/supply "$(CORNERS)" extracted || status=1; \
+	exit $$status
+
+# The bank's gate and driver nets are not labelled in the drawn core, so the
+# blocker runs on the schematic, where every net of the bank can be probed.
+BLOCKER_VIEW := schematic
+
+blocker: $(GDS)
+	@rm -rf build/blocker; status=0; \
+	signoff sim $(SURROUNDINGS) blocker --corner $$(echo $(BLOCKER_CORNERS) | tr ' ' ,) \
+	  $(if $(filter schematic,$(BLOCKER_VIEW)),--schematic) -j 2 --out build/blocker || status=1; \
+	python3 doc/record.py blocker build/blocker "$(BLOCKER_CORNERS)" $(BLOCKER_VIEW) || status=1; \
 	exit $$status
 
 # The datasheet is built from the last signoff run of both configurations.

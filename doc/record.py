@@ -813,6 +813,244 @@ def phase_grid(kept):
 
 
 # ------------------------------------------------------------------------------
+# Supply and blocker
+# ------------------------------------------------------------------------------
+
+SUPPLY_HEADER   = ("corner", "view", "status", "f_mhz", "dm_gain_db", "cm_gain_db", "signal_gain_db",
+                   "dm_rejection_db", "cm_rejection_db")
+SUPPLY_KEYS     = ("dm_gain_db", "cm_gain_db", "dm_rejection_db", "cm_rejection_db")
+SUPPLY_MHZ      = (1.0, 100.0, 403.5)
+BLOCKER_HEADER  = ("corner", "view", "status", "blocker_dbm", "tone_gain_db", "desense_db", "vmax_v", "vmax_device")
+BLOCKER_KEYS    = ("tone_gain_db", "desense_db", "vmax_v")
+BLOCKER_SUMMARY = ("corner", "view", "status", "desense_1db_dbm", "overstress_dbm", "blocker_rejection_db")
+SUMMARY_KEYS    = ("desense_1db_dbm", "overstress_dbm", "blocker_rejection_db")
+VIEWS           = ("schematic", "extracted")
+CONSISTENCY_DB  = 0.01
+
+
+def corner_title(corner, config=CONFIG):
+    """The first line that signoff gives a deck run at the corner ('* run at ss, 1.62 V, 85 C, res high, cap high')."""
+    try:
+        own = tomllib.loads(config.read_text())
+        locked = tomllib.loads((ROOT / own["include"]).read_text()) if "include" in own else {}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"the corners cannot be read from {config}: {error}") from None
+    found = [entry for entry in locked.get("corner", []) + own.get("corner", []) if entry["name"] == corner]
+    if len(found) != 1:
+        raise RecordError(f"{config} defines the corner {corner} {len(found)} times")
+    entry = found[0]
+    passives = "".join(f", {part} {entry[part]}" for part in ("res", "cap") if part in entry)
+    return f"* run at {entry['process']}, {entry['vdd']:g} V, {entry['temp']:g} C{passives}"
+
+
+def deck_run(run_folder, corner):
+    """The view of the core that a deck's run simulated, after checking that it ran at the corner."""
+    deck = run_folder / "run.sp"
+    if not deck.is_file():
+        raise RecordError(f"{deck} is missing, so the corner did not run")
+    first = deck.read_text(errors="replace").split("\n", 1)[0].strip()
+    if first != (title := corner_title(corner)):
+        raise RecordError(f"{deck} begins '{first}', not '{title}'")
+    cells = run_folder / "cells.spice"
+    found = re.findall(r"^\* krabalunfront(, extracted by Magic)?$", cells.read_text(errors="replace")
+                       if cells.is_file() else "", re.MULTILINE)
+    if len(found) != 1:
+        raise RecordError(f"{cells} does not say once how krabalunfront was netlisted")
+    return "extracted" if found[0] else "schematic"
+
+
+def run_failure(log_path):
+    """The first error line of a log, None when there is none."""
+    if not log_path.is_file():
+        return f"{log_path.name} is missing"
+    for line in log_path.read_text(errors="replace").splitlines():
+        if re.match(r"\s*(error:|error\b)", line, re.IGNORECASE):
+            return line.strip()
+    return None
+
+
+def supply_figures(log_path):
+    """The signal gain, and the supply's gains and rejections by frequency, from the supply deck's log.
+
+    'f_mhz = F' opens a frequency, whose four figures follow it once each.
+    A frequency given in part is left out.
+    """
+    signal, groups, frequency = None, {}, None
+    for where, key, value in log_pairs(log_path, ("signal_gain_db", "f_mhz") + SUPPLY_KEYS):
+        if key == "signal_gain_db":
+            if signal is not None or groups:
+                raise RecordError(f"{where}: signal_gain_db must come once, before every frequency")
+            signal = value
+        elif key == "f_mhz":
+            if value not in SUPPLY_MHZ or value in groups:
+                raise RecordError(f"{where}: {value:g} MHz is not one of {SUPPLY_MHZ} given once")
+            frequency = value
+            groups[frequency] = {}
+        elif frequency is None:
+            raise RecordError(f"{where}: {key} comes before any 'f_mhz = F'")
+        elif key in groups[frequency]:
+            raise RecordError(f"{where}: {key} is given twice at {frequency:g} MHz")
+        else:
+            groups[frequency][key] = value
+    if signal is None:
+        raise RecordError(f"{log_path} gives no signal_gain_db")
+
+    complete = {}
+    for frequency, figures in groups.items():
+        if set(figures) != set(SUPPLY_KEYS):
+            continue
+        for gain, rejection in (("dm_gain_db", "dm_rejection_db"), ("cm_gain_db", "cm_rejection_db")):
+            if abs(signal - figures[gain] - figures[rejection]) > CONSISTENCY_DB:
+                raise RecordError(f"{log_path}: at {frequency:g} MHz {rejection} is not signal_gain_db less {gain}")
+        complete[frequency] = figures
+    return signal, complete
+
+
+def supply_corner(run_folder, corner, view):
+    """Record lines of one corner, one a frequency, each with its status."""
+    try:
+        found = deck_run(run_folder, corner)
+        if found != view:
+            raise RecordError(f"the run simulated the {found} core, not the {view}")
+        failure = run_failure(run_folder / "run.log")
+        signal, groups = supply_figures(run_folder / "run.log")
+    except RecordError as error:
+        return [(corner, view, f"failed: {error}", f"{frequency:g}", "", "", "", "", "") for frequency in SUPPLY_MHZ]
+
+    lines = []
+    for frequency in SUPPLY_MHZ:
+        if frequency not in groups:
+            status = f"failed: {failure or 'no result printed'}"
+            lines.append((corner, view, status, f"{frequency:g}", "", "", f"{signal:.4f}", "", ""))
+            continue
+        figures = groups[frequency]
+        lines.append((corner, view, f"failed: {failure}" if failure else "ok", f"{frequency:g}",
+                      *(f"{figures[key]:.4f}" for key in ("dm_gain_db", "cm_gain_db")), f"{signal:.4f}",
+                      *(f"{figures[key]:.4f}" for key in ("dm_rejection_db", "cm_rejection_db"))))
+    return lines
+
+
+def write_record(path, header, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(lines)
+
+
+def asked_corners(corners_text, view):
+    corners = corner_names()
+    asked = corners_text.split()
+    if not asked or (unknown := [name for name in asked if name not in corners]):
+        raise RecordError(f"'{corners_text}' is not a list of corners of {CONFIG.name} ({', '.join(corners)})")
+    if view not in VIEWS:
+        raise RecordError(f"the view '{view}' is neither {' nor '.join(VIEWS)}")
+    return asked
+
+
+def supply(kept, corners_text, view):
+    """Records the supply bench at every corner asked, a failed corner too, then fails if any did."""
+    asked = asked_corners(corners_text, view)
+    lines = [line for corner in asked for line in supply_corner(Path(kept) / "spec" / "supply" / corner, corner, view)]
+    write_record(RECORDS / "supply.csv", SUPPLY_HEADER, lines)
+    print(f"record.py: {len(lines)} rows of {len(asked)} corners recorded in doc/records/supply.csv")
+    if failed := sorted({line[0] for line in lines if line[2] != "ok"}):
+        raise RecordError(f"the supply bench failed at {', '.join(failed)}")
+
+
+def blocker_figures(log_path):
+    """Levels, summary and notes from the blocker bench's post log.
+
+    'blocker_dbm = L' opens a level, which its three figures and its
+    'vmax_device: DEVICE A-B' line follow once each. Only a complete level
+    is returned, and an error line of the log raises.
+    """
+    if not log_path.is_file():
+        raise RecordError(f"{log_path} is missing, so the run printed nothing to record")
+    levels, summary, notes, level = {}, {}, [], None
+    for line_number, line in enumerate(log_path.read_text(errors="replace").splitlines(), 1):
+        where = f"{log_path} line {line_number}"
+        line = line.strip()
+        if line.startswith("error:"):
+            raise RecordError(f"{log_path}: {line}")
+        if line.startswith("note:"):
+            notes.append(line[5:].strip())
+            continue
+        device = re.fullmatch(r"vmax_device: (\S+ \w+-\w+)", line)
+        pair = re.fullmatch(r"(\w+) = (\S+)", line)
+        if device or pair:
+            key = "vmax_device" if device else pair.group(1)
+            if key == "blocker_dbm":
+                level = log_number(pair.group(2), where)
+                if level in levels or (levels and level <= max(levels)):
+                    raise RecordError(f"{where}: {level:g} dBm does not rise from the level before")
+                levels[level] = {}
+            elif key in SUMMARY_KEYS:
+                if key in summary:
+                    raise RecordError(f"{where}: {key} is given twice")
+                summary[key] = log_number(pair.group(2), where)
+            elif key in BLOCKER_KEYS + ("vmax_device",):
+                if level is None:
+                    raise RecordError(f"{where}: {key} comes before any 'blocker_dbm = L'")
+                if key in levels[level]:
+                    raise RecordError(f"{where}: {key} is given twice at {level:g} dBm")
+                levels[level][key] = device.group(1) if device else log_number(pair.group(2), where)
+            else:
+                raise RecordError(f"{where}: '{line}' is not a figure of the blocker bench")
+        elif line:
+            raise RecordError(f"{where}: '{line}' is neither a figure nor a note")
+
+    complete = {level: figures for level, figures in levels.items() if len(figures) == len(BLOCKER_KEYS) + 1}
+    if complete:
+        reference = complete[min(complete)]["tone_gain_db"]
+        for level, figures in complete.items():
+            if abs(reference - figures["tone_gain_db"] - figures["desense_db"]) > CONSISTENCY_DB:
+                raise RecordError(f"{log_path}: at {level:g} dBm desense_db is not the lowest level's "
+                                  f"tone_gain_db less this level's")
+    return complete, summary, notes
+
+
+def blocker_corner(run_folder, corner, view):
+    """Record lines of one corner, one a level, and its summary line."""
+    try:
+        found = deck_run(run_folder, corner)
+        if found != view:
+            raise RecordError(f"the run simulated the {found} core, not the {view}")
+        failure = run_failure(run_folder / "run.log")
+        if failure:
+            raise RecordError(f"run.log: {failure}")
+        levels, summary, notes = blocker_figures(run_folder / "post.log")
+        if not levels:
+            raise RecordError("no level was printed in full")
+    except RecordError as error:
+        status = f"failed: {error}"
+        return [(corner, view, status, "", "", "", "", "")], (corner, view, status, "", "", "")
+
+    lines = [(corner, view, "ok", f"{level:g}", f"{figures['tone_gain_db']:.4f}", f"{figures['desense_db']:.4f}",
+              f"{figures['vmax_v']:.4f}", figures["vmax_device"]) for level, figures in sorted(levels.items())]
+    missing = [key for key in SUMMARY_KEYS if key not in summary]
+    unexplained = "blocker_rejection_db" in missing or len(notes) < len(missing)
+    status = "failed: no summary printed" if unexplained else "; ".join(notes) or "ok"
+    return lines, (corner, view, status, *(f"{summary[key]:.4f}" if key in summary else "" for key in SUMMARY_KEYS))
+
+
+def blocker(kept, corners_text, view):
+    """Records the blocker bench's levels and summary at every corner asked, a failed corner too, then fails if any did."""
+    asked = asked_corners(corners_text, view)
+    lines, summaries = [], []
+    for corner in asked:
+        found, summary = blocker_corner(Path(kept) / "spec" / "blocker" / corner, corner, view)
+        lines += found
+        summaries.append(summary)
+    write_record(RECORDS / "blocker.csv", BLOCKER_HEADER, lines)
+    write_record(RECORDS / "blocker_summary.csv", BLOCKER_SUMMARY, summaries)
+    print(f"record.py: {len(lines)} rows of {len(asked)} corners recorded in doc/records/blocker.csv "
+          f"and doc/records/blocker_summary.csv")
+    if failed := [summary[0] for summary in summaries if summary[2].startswith("failed")]:
+        raise RecordError(f"the blocker bench failed at {', '.join(failed)}")
+
+
+# ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
 
@@ -836,13 +1074,14 @@ def layout(gds_path):
 
 if __name__ == "__main__":
     commands = {"sweep": sweep, "layout": layout, "model": model, "linearity": linearity, "crossed": crossed,
-                "phase-ends": phase_ends, "phase-grid": phase_grid}
+                "phase-ends": phase_ends, "phase-grid": phase_grid, "supply": supply, "blocker": blocker}
     arguments = {"sweep": (3, 4), "layout": (3,), "model": (4,), "linearity": (4,), "crossed": (5,),
-                 "phase-ends": (4,), "phase-grid": (3,)}
+                 "phase-ends": (4,), "phase-grid": (3,), "supply": (5,), "blocker": (5,)}
     if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) not in arguments[sys.argv[1]]:
         fail("usage: record.py sweep KEPT_FOLDER [\"GR POINTS\"] | layout GDS"
              " | model RUN_FOLDER CORNER | linearity RUN_FOLDER CORNER"
-             " | crossed KEPT_FOLDER \"CORNERS\" \"BENCHES\" | phase-ends KEPT_FOLDER COUNT | phase-grid KEPT_FOLDER")
+             " | crossed KEPT_FOLDER \"CORNERS\" \"BENCHES\" | phase-ends KEPT_FOLDER COUNT | phase-grid KEPT_FOLDER"
+             " | supply KEPT_FOLDER \"CORNERS\" VIEW | blocker KEPT_FOLDER \"CORNERS\" VIEW")
     PLOTS.mkdir(exist_ok=True)
     try:
         commands[sys.argv[1]](*sys.argv[2:])
