@@ -64,6 +64,8 @@ Further targets are listed below.
 | `make crossed` | every bench once at fourteen further corners that cross process, supply, temperature and the R and C corners, recorded in doc/crossed.md |
 | `make phase-grid` | the balun alone at 135 crossings of process, supply, temperature and the R and C corners in both views, then with 30 seeds at the ten corners at either end, recorded in doc/records/phase_grid.csv |
 | `make model CORNER=tt` | the model bench at one corner: fits the model from the extracted core, runs it under Verilator, and records the comparison and the linearity sweep in doc/records/ |
+| `make supply` | small-signal gain from the core's VDD pin to the differential and common-mode output at 1, 100 and 403.5 MHz, and its rejection against the signal gain, at the five corners on the extracted core, recorded in doc/records/supply.csv |
+| `make blocker` | a -60 dBm 403.5 MHz tone under a 433 MHz blocker stepped from -40 to -10 dBm at tt and ff_cold, on the schematic while the bank's gate and driver nets are not labelled in the drawn core: the tone's gain and desensitisation and the largest voltage across any device of the bank, recorded in doc/records/blocker.csv, with the 1 dB desensitisation and overstress levels in doc/records/blocker_summary.csv |
 | `make sweep-r` | IIP3 against g*R from 0.5 to 1.5 at tt on the schematic, every stage together and each alone, recorded in doc/sweep_r.md |
 | `make datasheet` | doc/datasheet.md and its curves, from the last `signoff run` of both configurations and the records |
 
