@@ -276,6 +276,8 @@ def report(folder):
 
 
 def main(arguments=None):
+    # The same names repeat once a level, so the lines are printed here in
+    # order, and run_folder only resolves the folder and reports an error.
     lines = []
 
     def collect(folder):
