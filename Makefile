@@ -135,15 +135,11 @@ supply: $(GDS)
 	python3 doc/record.py supply build/supply "$(CORNERS)" extracted || status=1; \
 	exit $$status
 
-# The bank's gate and driver nets are not labelled in the drawn core, so the
-# blocker runs on the schematic, where every net of the bank can be probed.
-BLOCKER_VIEW := schematic
-
+# The blocker probes the bank's inner nets, which the top cell labels.
 blocker: $(GDS)
 	@rm -rf build/blocker; status=0; \
-	signoff sim $(SURROUNDINGS) blocker --corner $$(echo $(BLOCKER_CORNERS) | tr ' ' ,) \
-	  $(if $(filter schematic,$(BLOCKER_VIEW)),--schematic) -j 2 --out build/blocker || status=1; \
-	python3 doc/record.py blocker build/blocker "$(BLOCKER_CORNERS)" $(BLOCKER_VIEW) || status=1; \
+	signoff sim $(SURROUNDINGS) blocker --corner $$(echo $(BLOCKER_CORNERS) | tr ' ' ,) -j 2 --out build/blocker || status=1; \
+	python3 doc/record.py blocker build/blocker "$(BLOCKER_CORNERS)" extracted || status=1; \
 	exit $$status
 
 # The datasheet is built from the last signoff run of both configurations.

@@ -506,6 +506,8 @@ proc draw_bank {} {
         set b1 [expr {$ax + 0.09}]
         set b2 [expr {$ax + 0.46}]
         rect metal2 $b1 [lindex [dict get $nb GB] 2] $b2 [lindex [dict get $pb G] 3]
+        set by [lindex [dict get $nb G] 3]
+        probe inner [string toupper B$bit] metal2 $b1 $by $b2 [expr {$by + 0.3}]
         foreach bar [list [dict get $nb GB] [dict get $nb G] [dict get $pb G]] {
             rect metal2 $b1 [lindex $bar 2] [lindex $bar 0] [lindex $bar 3]
         }
@@ -1274,7 +1276,7 @@ proc draw_top {} {
         label $name c $layer
     }
     foreach {name leaf} {G lna_in O1 lna_in O2 lna_inv O3P lna_out O3N lna_out S0 bank S1 bank \
-                         G0 bank G1 bank ST bank GT bank PB bank} {
+                         G0 bank G1 bank ST bank GT bank PB bank B0 bank B1 bank BT bank} {
         lassign [moved $pins($leaf) $name $at($leaf) 0] layer x1 y1 x2 y2
         setbox $x1 $y1 $x2 $y2
         label x${leaf}_$name c $layer
