@@ -21,7 +21,7 @@ CROSSED_BENCHES := ac cap noise twotone balun func startup stab codestep loops m
 SURROUNDINGS    := bench/surroundings.toml
 BLOCKER_CORNERS := tt ff_cold
 
-.PHONY: tt corners mc gds core model sweep-r crossed phase-grid supply blocker datasheet test check
+.PHONY: tt corners mc gds core model sweep-r crossed phase-grid supply blocker board datasheet test check
 
 # ------------------------------------------------------------------------------
 # Benches, on the extracted core
@@ -134,6 +134,19 @@ supply: $(GDS)
 	signoff sim $(SURROUNDINGS) supply --corner $$(echo $(CORNERS) | tr ' ' ,) -j 2 --out build/supply || status=1; \
 	python3 doc/record.py supply build/supply "$(CORNERS)" extracted || status=1; \
 	exit $$status
+
+# Coverage against board capacitance beyond the pad, at both TRIM levels.
+# signoff sim judges the coverage row at every point, where a board out of
+# TRIM's range misses it, so the record, not the exit status of the run,
+# says which points hold. A run that printed nothing fails the record.
+BOARD_PF := 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4
+
+board: $(GDS)
+	@rm -rf build/board; \
+	farads=$$(for pf in $(BOARD_PF); do printf '%se-12,' $$pf; done); \
+	signoff sim $(CONFIG) ac --corner $$(echo $(CORNERS) | tr ' ' ,) --at c_board=$${farads%,} --at trim=0,1 \
+	  -j 8 --out build/board > build/board.log 2>&1; \
+	python3 doc/record.py board build/board "$(CORNERS)" "$(BOARD_PF)"
 
 # The blocker probes the bank's inner nets, which the top cell labels.
 blocker: $(GDS)

@@ -1051,6 +1051,65 @@ def blocker(kept, corners_text, view):
 
 
 # ------------------------------------------------------------------------------
+# Board capacitance
+# ------------------------------------------------------------------------------
+
+BOARD_HEADER = ("corner", "view", "status", "trim", "c_board_pf", "coverage_db", "lowest_peak_mhz",
+                "highest_peak_mhz")
+BOARD_RUN    = re.compile(r"(\w+?)_c_board_(\S+)_trim_(\S+)")
+TRIMS        = (0, 1)
+
+
+def board_runs(folder):
+    """Run folders of the ac bench by (corner, c_board in pF, trim), from signoff's names."""
+    runs = {}
+    for run in sorted(folder.iterdir()) if folder.is_dir() else []:
+        found = BOARD_RUN.fullmatch(run.name)
+        if not found:
+            raise RecordError(f"{run} is not a run of one corner, c_board and trim")
+        key = (found.group(1), round(log_number(found.group(2), run) * 1e12, 4), int(log_number(found.group(3), run)))
+        runs[key] = run
+    return runs
+
+
+def board_line(run, corner, c_board, trim):
+    """One record line: the coverage and the span of the peaks, or why there is none."""
+    fields = (corner, "", "", str(trim), f"{c_board:g}")
+    try:
+        if run is None:
+            raise RecordError("the run is missing")
+        view = deck_run(run, corner)
+        fields = (corner, view, "", str(trim), f"{c_board:g}")
+        pairs = log_pairs(run / "run.log", ("coverage_db", "peak_mhz"))
+        coverage = [value for _, key, value in pairs if key == "coverage_db"]
+        peaks = [value for _, key, value in pairs if key == "peak_mhz"]
+        if len(coverage) != 1 or len(peaks) != len(CODES):
+            raise RecordError(f"{run / 'run.log'} gives {len(coverage)} coverage and {len(peaks)} peaks, "
+                              f"not 1 and {len(CODES)}")
+    except RecordError as error:
+        return (*fields[:2], f"failed: {error}", *fields[3:], "", "", "")
+    return (*fields[:2], "ok", *fields[3:], f"{coverage[0]:.4f}", f"{min(peaks):g}", f"{max(peaks):g}")
+
+
+def board(kept, corners_text, board_text):
+    """Records coverage against board capacitance and TRIM at every corner asked, a failed run too."""
+    asked = asked_corners(corners_text, "extracted")
+    try:
+        boards = [round(float(value), 4) for value in board_text.split()]
+    except ValueError:
+        raise RecordError(f"'{board_text}' is not a list of capacitances in pF") from None
+    if not boards:
+        raise RecordError("no board capacitance was asked")
+    runs = board_runs(Path(kept) / "spec" / "ac")
+    lines = [board_line(runs.get((corner, c_board, trim)), corner, c_board, trim)
+             for corner in asked for trim in TRIMS for c_board in boards]
+    write_record(RECORDS / "board.csv", BOARD_HEADER, lines)
+    print(f"record.py: {len(lines)} runs of {len(asked)} corners recorded in doc/records/board.csv")
+    if failed := sorted({line[0] for line in lines if line[2] != "ok"}):
+        raise RecordError(f"the ac bench failed or is missing at {', '.join(failed)}")
+
+
+# ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
 
@@ -1074,14 +1133,17 @@ def layout(gds_path):
 
 if __name__ == "__main__":
     commands = {"sweep": sweep, "layout": layout, "model": model, "linearity": linearity, "crossed": crossed,
-                "phase-ends": phase_ends, "phase-grid": phase_grid, "supply": supply, "blocker": blocker}
+                "phase-ends": phase_ends, "phase-grid": phase_grid, "supply": supply, "blocker": blocker,
+                "board": board}
     arguments = {"sweep": (3, 4), "layout": (3,), "model": (4,), "linearity": (4,), "crossed": (5,),
-                 "phase-ends": (4,), "phase-grid": (3,), "supply": (5,), "blocker": (5,)}
+                 "phase-ends": (4,), "phase-grid": (3,), "supply": (5,), "blocker": (5,),
+                 "board": (5,)}
     if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) not in arguments[sys.argv[1]]:
         fail("usage: record.py sweep KEPT_FOLDER [\"GR POINTS\"] | layout GDS"
              " | model RUN_FOLDER CORNER | linearity RUN_FOLDER CORNER"
              " | crossed KEPT_FOLDER \"CORNERS\" \"BENCHES\" | phase-ends KEPT_FOLDER COUNT | phase-grid KEPT_FOLDER"
-             " | supply KEPT_FOLDER \"CORNERS\" VIEW | blocker KEPT_FOLDER \"CORNERS\" VIEW")
+             " | supply KEPT_FOLDER \"CORNERS\" VIEW | blocker KEPT_FOLDER \"CORNERS\" VIEW"
+             " | board KEPT_FOLDER \"CORNERS\" \"C_BOARD PF\"")
     PLOTS.mkdir(exist_ok=True)
     try:
         commands[sys.argv[1]](*sys.argv[2:])

@@ -104,9 +104,11 @@ def test_bank_devices_from_the_netlist():
     devices = dict(bank_devices(ROOT / "netlist" / "bank.sp"))
     assert devices["xsw0"] == [("d", "S0"), ("g", "G0"), ("s", "VSS"), ("b", "VSS")]
     assert devices["xcu1b"] == [("c0", "S1"), ("c1", "RFIN")]
-    assert devices["xpu1"] == [("r0", "VDD"), ("r1", "S1"), ("b", "VSS")]
+    assert devices["xpu1"] == [("r0", "PB"), ("r1", "S1"), ("b", "VSS")]
     assert devices["xp1b"] == [("d", "G1"), ("g", "B1"), ("s", "VDD"), ("b", "VDD")]
-    assert len(devices) == 16
+    assert devices["xswt"] == [("d", "ST"), ("g", "GT"), ("s", "VSS"), ("b", "VSS")]
+    assert devices["xda"] == [("r0", "VDD"), ("r1", "PB"), ("b", "VSS")]
+    assert len(devices) == 24
 
 
 def test_device_of_unknown_kind_fails(tmp_path):

@@ -196,3 +196,62 @@ def test_blocker_summary_without_a_reason_fails(tmp_path, records):
     with pytest.raises(RecordError, match="tt"):
         record.blocker(kept, "tt", "schematic")
     assert "failed: no summary printed" in (records / "blocker_summary.csv").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Board capacitance
+# ------------------------------------------------------------------------------
+
+def ac_log(coverage=2.2, peaks=(480, 396, 346, 308)):
+    lines = []
+    for code, peak in enumerate(peaks):
+        lines += [f"code = {code}", f"gain_peak_db = {26 + code}", f"peak_mhz = {peak}", f"h3_rejection_db = 33"]
+    return "\n".join(lines + [f"coverage_db = {coverage}"]) + "\n"
+
+
+def board_run(kept, corner, c_board, trim, log):
+    folder = kept / "spec" / "ac" / f"{corner}_c_board_{c_board}_trim_{trim}"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(record.corner_title(corner) + "\n")
+    (folder / "cells.spice").write_text("* The cells of bench ac\n* krabalunfront, extracted by Magic\n")
+    (folder / "run.log").write_text(log)
+
+
+def board_kept(kept, coverages):
+    for (c_board, trim), coverage in coverages.items():
+        board_run(kept, "tt", c_board, trim, ac_log(coverage))
+
+
+def test_board_record_both_trims(tmp_path, records):
+    board_kept(tmp_path, {("0.0", "0.0"): 3.04, ("0.0", "1.0"): 2.13, ("2e-13", "0.0"): 2.22, ("2e-13", "1.0"): 3.56})
+    record.board(tmp_path, "tt", "0 0.2")
+    rows = list(csv.DictReader(open(records / "board.csv")))
+    found = {(row["trim"], row["c_board_pf"]): row["coverage_db"] for row in rows}
+    assert found == {("0", "0"): "3.0400", ("0", "0.2"): "2.2200", ("1", "0"): "2.1300", ("1", "0.2"): "3.5600"}
+    assert {row["lowest_peak_mhz"] for row in rows} == {"308"} and {row["status"] for row in rows} == {"ok"}
+
+
+def test_board_record_missing_run_is_recorded_and_fails(tmp_path, records):
+    board_kept(tmp_path, {("0.0", "0.0"): 3.04, ("0.0", "1.0"): 2.13, ("2e-13", "1.0"): 3.56})
+    with pytest.raises(RecordError, match="tt"):
+        record.board(tmp_path, "tt", "0 0.2")
+    rows = list(csv.DictReader(open(records / "board.csv")))
+    assert [row["status"] for row in rows if row["trim"] == "0" and row["c_board_pf"] == "0.2"] == \
+        ["failed: the run is missing"]
+
+
+@pytest.mark.parametrize("log", [ac_log(peaks=(480, 396, 346)), ac_log().replace("coverage_db = 2.2", "coverage_db = x"),
+                                 ac_log() + "coverage_db = 2.5\n"])
+def test_board_record_refuses_a_damaged_log(tmp_path, records, log):
+    board_run(tmp_path, "tt", "0.0", "0.0", log)
+    board_run(tmp_path, "tt", "0.0", "1.0", ac_log())
+    with pytest.raises(RecordError):
+        record.board(tmp_path, "tt", "0")
+    rows = list(csv.DictReader(open(records / "board.csv")))
+    assert rows[0]["status"].startswith("failed") and rows[1]["status"] == "ok"
+
+
+def test_board_record_refuses_an_unknown_run_name(tmp_path, records):
+    (tmp_path / "spec" / "ac" / "tt").mkdir(parents=True)
+    with pytest.raises(RecordError, match="not a run"):
+        record.board(tmp_path, "tt", "0")
