@@ -122,7 +122,8 @@ phase-grid: $(GDS)
 	python3 doc/record.py phase-grid $(GRID) || status=1; \
 	exit $$status
 
-# The datasheet is built from the last signoff run of both configurations.
+# The datasheet is built from its source, doc/datasheet.in.md, and the last
+# signoff run of both configurations.
 datasheet:
 	python3 doc/record.py layout $(GDS)
 	python3 doc/datasheet.py

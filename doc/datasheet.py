@@ -32,11 +32,18 @@ GDS     = ROOT / "build" / "gds" / "krabalunfront.gds"
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-OPTIONAL      = ("linearity", "model", "crossed", "phase_grid")
 CODES         = range(4)
 NOISE_HZ      = 403.5e6
 NF_AGREE_DB   = 0.05
 DECIMALS      = {"dB": 2, "dBm": 1, "deg": 2, "mA": 2, "us": 2, "pF": 3, "kOhm": 1}
+
+# Records that --allow-missing may leave out, with the target that writes each
+OPTIONAL = {
+    "linearity":  "make model",
+    "model":      "make model",
+    "crossed":    "make crossed",
+    "phase_grid": "make phase-grid",
+}
 
 VIEW_OF_BENCH = {
     "stab":    "schematic",
@@ -545,9 +552,6 @@ class Results:
                 raise DatasheetError(f"{records / 'crossed.csv'} has a row without a value that is not 'not measured'")
         self.pending = read_pending(PENDING)
 
-        for name in ("core_layout.png", "iip3_vs_gr.png"):
-            existing(self.plots / name, "made by doc/record.py")
-
     def optional(self, path, columns, allow_missing):
         name = path.stem
         if path.is_file():
@@ -557,7 +561,7 @@ class Results:
             return read_record(path, columns)
         if name not in allow_missing:
             raise DatasheetError(f"{path} is missing (pass --allow-missing {name} while it is not built yet)")
-        self.missing.append(path.name)
+        self.missing.append(name)
         return None
 
     def check_idd(self):
@@ -637,6 +641,7 @@ def small_figure(title):
 
 
 def save(figure, path):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -702,7 +707,7 @@ def plot_linearity(records, corner, path):
 
 
 # ------------------------------------------------------------------------------
-# Text
+# Tables
 # ------------------------------------------------------------------------------
 
 def table(header, rows):
@@ -757,11 +762,6 @@ def find_row(results, name):
     raise DatasheetError(f"no configuration has a row named {name}")
 
 
-def peak_range(results, corner):
-    peaks = results.peaks[corner].values()
-    return f"{min(peaks):.0f} to {max(peaks):.0f} MHz"
-
-
 def sweep_peak(results):
     """Stage and g*R of the highest IIP3 in the g*R sweep, per stage."""
     peaks = {}
@@ -776,250 +776,15 @@ def sweep_peak(results):
     return peaks
 
 
+def sweep_peak_all(results):
+    peaks = sweep_peak(results)
+    if "all" not in peaks:
+        raise DatasheetError("sweep_r.csv holds no measured point with every R_f scaled together")
+    return peaks["all"]["gr"]
+
+
 def stage_name(stage):
     return "every stage" if stage == "all" else f"{stage} alone"
-
-
-def section_description(results):
-    low = min(results.peaks["tt"].values())
-    high = max(results.peaks["tt"].values())
-    return f"""## 1 Description
-
-krabalunfront takes a single-ended antenna signal through an off-chip 100 nH coil (Q of 30) into an on-chip bank of MIM capacitors. The coil and the bank form a series LC low-pass tank, whose voltage peak gives passive pre-gain and whose roll-off rejects the third harmonic of the downconverter's LO. A 2-bit code moves the peak from {low:.0f} to {high:.0f} MHz in four steps (ac bench at tt, extracted). A chain of self-biased inverter stages then converts the tank voltage into a differential signal at OUTP and OUTN, which drive the 0.5 pF sampling capacitors of an RF-sampling downconverter.
-
-Every gain stage is a transconductor inverter driving the input X of a load inverter of strength g. The load's feedback resistor R_f runs from its output O back to X. The load therefore presents a conductance g at X whatever R_f is, and the stage gain is -g_tc/g. With R_f = 2/g (g*R = 1 in the terms of A 300-800 MHz tunable LC filter and linearized inverter balun LNA for a low-noise harmonic-rejection RF-sampling receiver, section IV), O mirrors X, both inverters of the stage swing through the same trajectory and their third-order currents partly cancel.
-"""
-
-
-def section_pins(results):
-    supplies = [results.corner_details[corner]["vdd"] for corner in results.corners]
-    pins = [
-        ["RFIN", "in", "tank node, from the off-chip coil"],
-        ["CODE0, CODE1", "in", "tank code, CMOS levels, CODE0 switches one unit and CODE1 two"],
-        ["OUTP, OUTN", "out", "differential output, self-biased at the inverters' trip point, into the samplers"],
-        ["VDD", "supply", f"{min(supplies):g} to {max(supplies):g} V"],
-        ["VSS", "supply", "ground"],
-    ]
-    return f"""## 2 Pins
-
-The pins of the top cell krabalunfront are listed below.
-
-{table(["pin", "direction", "description"], pins)}
-"""
-
-
-def section_blocks(results):
-    blocks = [
-        ["bank", "fixed trim, a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, "
-                 "res_high_po pull-ups, two inverters per bit as gate drivers",
-         "unit 0.50 pF with its bottom plate on RFIN, trim 0.46 pF, switches 40 and 80 um, pull-ups 279 and 139 kOhm"],
-        ["lna_in", "Cc as four MIM units, Rb from X1 to the gate, 2g1 into g1", "Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm"],
-        ["lna_inv", "g2 into g2, R_d with a transmission gate beside it, and C_bal as the gate capacitance of an "
-                    "lvt pair on XP",
-         "g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.12 pF"],
-        ["lna_out", "two matched halves, 2g3 into g3 each", "g3 4.3 mS, R_f 497 Ohm"],
-        ["sampler", "bench load, nfet_01v8_lvt in track and 0.5 pF MIM", "switch 60 um"],
-    ]
-    peaks = sweep_peak(results)
-    if "all" in peaks:
-        best = peaks["all"]["gr"]
-        peak_text = ("Among the measured points of the g*R sweep with every R_f scaled together, "
-                     f"the highest IIP3 lies at g*R = {best:.2f} (section 4.7, tt, schematic)")
-        if abs(best - 1) >= 0.05:
-            peak_text += f", so a further trim of R_f by about {abs(best - 1) * 100:.0f}% is open"
-    else:
-        stages = ", ".join(f"g*R = {record['gr']:.2f} for {stage} alone" for stage, record in peaks.items())
-        peak_text = f"The g*R sweep peaks at {stages} (section 4.7, tt, schematic)"
-    return f"""## 3 Blocks
-
-The blocks and their design values are listed below. Every inverter uses nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um with P/N width ratio 2, in fingers of 2 um (N) and 4 um (P), except lna_out's loads, whose fingers are 2.5 and 5 um so that each splits into two equal halves. The values of g are the sizing targets at tt.
-
-{table(["block", "contents", "main values"], blocks)}
-
-Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. {peak_text}. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15 and 16). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
-"""
-
-
-def section_performance(results):
-    corners = ", ".join(corner_text(name, results.corner_details[name]) for name in results.corners)
-    spec_rows = [row for row in results.rows if row.locked and not row.stretch]
-    project_rows = [row for row in results.rows if not row.locked and not row.stretch]
-    stretch_rows = [row for row in results.rows if row.stretch]
-    verdict = results.report["verdict"]
-    core_verdict = results.core_report["verdict"]
-
-    idd_rows = [["supply current (mA)"] + [shown(results.idd[corner], "mA") for corner in results.corners]]
-    c0, c3 = value_at(results, "cap_code0"), value_at(results, "cap_code3")
-
-    definitions = [[row.name, row.about, ", ".join(row.corners) if row.corners else "every corner",
-                    row.reason or ""] for row in results.rows]
-
-    peak_rows = [[str(code)] + [f"{results.peaks[corner][code]:.0f}" for corner in results.corners]
-                 for code in CODES]
-    nf_row = find_row(results, "nf")
-    phase_row = find_row(results, "phase")
-    low_gain = results.corner_of("gain_peak", min)
-    worst_nf = results.corner_of("nf", max)
-    nf_corners = ["tt"] if worst_nf == "tt" else ["tt", worst_nf]
-    phase_worst = {corner: max(value.value for value in results.phase_at(corner)) for corner in results.corners}
-    phase_max_corner = max(phase_worst, key=phase_worst.get)
-
-    return f"""## 4 Performance
-
-The figures below come from `signoff run {CONFIG}` of {results.run_date}, whose verdict is {verdict}, and from `signoff run {CORE}` of {results.core_date}, whose verdict is {core_verdict}. Every bench on the front end's configuration simulates the core extracted flat from its GDS (Magic, capacitance only) with the sampler loads as schematics, because the sampler is a bench load and never drawn. That view is called extracted below. The stab, loops and sweep_r benches drive the leaf schematics by design, and the cap bench takes rin and rbank_open from lna_in's chain and the bank alone as schematics. signoff prints every row of the front end as met on the schematic, because the extracted core enters only through the layout key of the parent, so the view column gives what each bench simulates.
-
-The corners are {corners}. Each cell gives the worst value at that corner. Where a row is printed once per code, the cell gives the range over the four codes, and the phase row gives the worst of its {results.seeds} mismatch seeds. A cell reads n/a where the row's configuration leaves the corner out.
-
-### 4.1 Specification rows
-
-The rows of the specification, with their limits as locked, are listed below.
-
-{rows_table(results, spec_rows)}
-
-The supply current at every corner is listed below (startup bench, extracted). It follows the process, because every stage is a self-biased inverter, and the specification bounds it at tt only.
-
-{table([""] + results.corners, idd_rows)}
-
-### 4.2 Project rows
-
-The project's own rows, from the same runs, are listed below. core_idd comes from the core's own configuration, with the outputs open.
-
-{rows_table(results, project_rows)}
-
-The bank spans {c3 - c0:.3f} pF between code 0 at 480 MHz and code 3 at 320 MHz (cap bench, tt, extracted).
-
-### 4.3 Stretch rows
-
-The stretch rows gate nothing and are listed below. iip3_cancellation is taken on the schematic, because the extracted R_f is fixed.
-
-{rows_table(results, stretch_rows)}
-
-### 4.4 Row definitions
-
-Each row is defined below as its configuration gives it, with the corners it is limited to and the reason.
-
-{table(["row", "definition", "corners", "reason"], definitions)}
-
-### 4.5 Gain and noise
-
-The peak frequency of each code in MHz is listed below (ac bench, extracted).
-
-{table(["code"] + results.corners, peak_rows)}
-
-The gain per code is plotted below at tt and at {low_gain}, the corner of the lowest gain_peak (ac bench of the run above, extracted).
-
-![gain per code at tt, extracted](plots/gain_per_code.png)
-
-![gain per code at {low_gain}, extracted](plots/gain_per_code_worst.png)
-
-The noise figure is plotted below at tt and at {worst_nf}, the corner of the highest NF at 403.5 MHz, each at the code selected for 403.5 MHz (noise bench of the run above, extracted, source at 290 K). The NF limit is {nf_row.maximum:g} dB.
-
-![NF against frequency, extracted](plots/nf_vs_frequency.png)
-
-### 4.6 Balun phase
-
-The phase error at 480 MHz of every mismatch seed is plotted below at each corner (balun bench of the run above, extracted, {results.seeds} seeds). The worst seed reads {shown(phase_worst[phase_max_corner], "deg")} deg at {phase_max_corner}, against {phase_row.maximum:g} deg.
-
-![balun phase error over {results.seeds} seeds, extracted](plots/phase_seeds.png)
-
-{section_linearity(results)}
-
-{section_model(results)}
-
-{section_crossed(results)}"""
-
-
-def section_linearity(results):
-    text = """### 4.7 Linearity
-
-IIP3 depends on the tone level, because the cancelled third-order term leaves the fifth order in view. The twotone bench therefore fixes its tones at -40 dBm. At -45 dBm the IM3 products near the IIP3 peak of a g*R sweep came too close to the numerical floor for the measurement to accept them.
-"""
-    if results.linearity is None:
-        text += "\nThe linearity record (doc/records/linearity.csv), with IM3 and fundamental against input power for the transistors and the model, is not built yet.\n"
-    else:
-        summary = []
-        for corner in results.corners:
-            points = {source: sorted((record for record in results.linearity
-                                      if record["corner"] == corner and record["source"] == source),
-                                     key=lambda record: record["pin_dbm"])
-                      for source in ("transistor", "model")}
-            if not points["transistor"] and not points["model"]:
-                continue
-            transistor = ", ".join(f"{iip3_dbm(point['pin_dbm'], point['fund_dbm'], point['im3_dbm']):.1f} at {point['pin_dbm']:g}"
-                                   for point in points["transistor"]) or "none"
-            model = points["model"]
-            run = model_fit.slope_run([point["pin_dbm"] for point in model], [point["im3_dbm"] for point in model]) if len(model) > 1 else None
-            if run is None:
-                intercept = "no run of slope 3 within 0.3"
-            else:
-                chosen = model[run[0]:run[1] + 1]
-                value = model_fit.intercept_dbm([point["pin_dbm"] for point in chosen],
-                                                [point["fund_dbm"] for point in chosen],
-                                                [point["im3_dbm"] for point in chosen])
-                intercept = f"{value:.1f} from {chosen[0]['pin_dbm']:g} to {chosen[-1]['pin_dbm']:g}"
-            summary.append([corner, transistor, intercept])
-        text += f"""
-The linearity record (doc/records/linearity.csv, written by `make model`) holds the fundamental and the lower IM3 product against the input power of each tone, for the extracted core at three tone levels and for the model from -50 to -25 dBm. The table below gives IIP3 at each transistor point, read as P_in + (P_fund - P_IM3)/2, and the model's intercept, read only from its longest run of points whose IM3 slope is 3 within 0.3. The IM3 slope of the transistors is not 3 between every pair of points, so their single-point figures depend on the level. The model's input P1dB and both IM3 products are in the generated linearity record (doc/linearity.md).
-
-{table(["corner", "IIP3, extracted, at each tone level (dBm at dBm)", "IIP3, model, slope-filtered (dBm, over dBm)"], summary)}
-
-The record at tt is plotted below (extracted and model).
-
-![IM3 and fundamental against input power at tt](plots/im3_vs_pin.png)
-"""
-
-    stages = list(dict.fromkeys(record["stage"] for record in results.sweep))
-    peaks = sweep_peak(results)
-    levels = sorted({record["gr"] for record in results.sweep})
-    points = {(record["stage"], record["gr"]): record for record in results.sweep}
-    sweep_rows, failures = [], []
-    for gr in levels:
-        line = [f"{gr:.2f}"]
-        for stage in stages:
-            record = points.get((stage, gr))
-            if record is None:
-                line.append("not run")
-            elif record["iip3_dbm"] is None:
-                line.append("not run" if record["status"].startswith("not run") else "failed")
-                failures.append([stage_name(stage), f"{gr:.2f}", record["status"].replace("|", "/")])
-            else:
-                line.append(f"{record['iip3_dbm']:.2f}")
-        sweep_rows.append(line)
-    sweep_rows.append(["peak at"] + [f"{peaks[stage]['gr']:.2f}" if stage in peaks else "none" for stage in stages])
-    text += f"""
-IIP3 against g*R at tt, on the schematic, is listed below in dBm from the record of `make sweep-r` (doc/records/sweep_r.csv). The first column scales every R_f by g*R together, and each other column scales one stage's R_f alone with the rest held at g*R = 1. The tones are -40 dBm each, at 400 and 410 MHz.
-
-{table(["g*R"] + [stage_name(stage) for stage in stages], sweep_rows)}
-"""
-    if failures:
-        text += f"\nThe points without a result are listed below with the reason that the record gives.\n\n{table(['sweep', 'g*R', 'reason'], failures)}\n"
-    text += "\nThe sweep is plotted below (sweep_r, tt, schematic).\n\n![IIP3 against g*R, schematic](plots/iip3_vs_gr.png)"
-    return text
-
-
-def section_model(results):
-    row = find_row(results, "model")
-    if results.model is None:
-        return f"""### 4.8 Model
-
-The model row compares the real-number model's peak gain with the transistors' at each code and corner, within {row.maximum:g} dB. The model record (doc/records/model.csv) is not built yet.
-"""
-    lines = []
-    for corner in results.corners:
-        for record in sorted((record for record in results.model if record["corner"] == corner),
-                             key=lambda record: record["code"]):
-            lines.append([corner, record["code"], f"{record['transistor_peak_db']:.2f}",
-                          f"{record['model_peak_db']:.2f}",
-                          f"{record['model_peak_db'] - record['transistor_peak_db']:+.2f}"])
-    largest = max(results.model, key=lambda record: abs(record["model_peak_db"] - record["transistor_peak_db"]))
-    return f"""### 4.8 Model
-
-The peak gain of each code from the model record (doc/records/model.csv) is listed below against the transistors (extracted) at the same corner, with the model's difference. The row allows {row.maximum:g} dB.
-
-{table(["corner", "code", "extracted (dB)", "model (dB)", "difference (dB)"], lines)}
-
-The largest difference is {abs(largest['model_peak_db'] - largest['transistor_peak_db']):.2f} dB, at code {largest['code']} and {largest['corner']}.
-"""
 
 
 def crossed_summary(results):
@@ -1040,10 +805,210 @@ def crossed_summary(results):
     return summary
 
 
-def phase_grid_text(results):
+def crossed_phase(results):
+    """The worst seeded phase value at a crossed corner, as a record."""
+    phases = [record for record in results.crossed if record["row"] == "phase" and record["worst"] is not None]
+    if not phases:
+        raise DatasheetError("crossed.csv gives the phase row no value at any crossed corner")
+    return max(phases, key=lambda record: record["worst"])
+
+
+def fault_text(text):
+    """signoff's result of a fault without LVS's lists of unmatched nets, which stay in report.json."""
+    parts = [part for part in text.split("; ") if not part.startswith("unmatched nets")]
+    return "; ".join(parts).replace("|", "/")
+
+
+def largest_model_error(results):
+    return max(results.model, key=lambda record: abs(record["model_peak_db"] - record["transistor_peak_db"]))
+
+
+def phase_worst(results):
+    """The worst phase seed at each corner, from whichever phase row holds there."""
+    return {corner: max(value.value for value in results.phase_at(corner)) for corner in results.corners}
+
+
+def supplies(results):
+    return [results.corner_details[corner]["vdd"] for corner in results.corners]
+
+
+# ------------------------------------------------------------------------------
+# Fillers
+# ------------------------------------------------------------------------------
+# Each filler gives the text of one marker of the source. A filler gives None
+# when it has nothing to show, for example a record that --allow-missing lets
+# through, and the paragraph that holds its marker is then left out.
+
+def specification_rows(results):
+    return rows_table(results, [row for row in results.rows if row.locked and not row.stretch])
+
+
+def project_rows(results):
+    return rows_table(results, [row for row in results.rows if not row.locked and not row.stretch])
+
+
+def stretch_rows(results):
+    return rows_table(results, [row for row in results.rows if row.stretch])
+
+
+def supply_current(results):
+    return table([""] + results.corners,
+                 [["supply current (mA)"] + [shown(results.idd[corner], "mA") for corner in results.corners]])
+
+
+def row_definitions(results):
+    return table(["row", "definition", "corners", "reason"],
+                 [[row.name, row.about, ", ".join(row.corners) if row.corners else "every corner", row.reason or ""]
+                  for row in results.rows])
+
+
+def peak_frequencies(results):
+    return table(["code"] + results.corners,
+                 [[str(code)] + [f"{results.peaks[corner][code]:.0f}" for corner in results.corners]
+                  for code in CODES])
+
+
+def bank_span(results):
+    return f"{value_at(results, 'cap_code3') - value_at(results, 'cap_code0'):.3f}"
+
+
+def rf_trim_open(results):
+    """The R_f trim that the g*R sweep leaves open, in percent."""
+    best = sweep_peak_all(results)
+    if abs(best - 1) < 0.05:
+        raise DatasheetError(f"the g*R sweep now peaks at g*R = {best:.2f}, so the open R_f trim that section 3 "
+                             "of the source describes is gone; rewrite that sentence and its filler")
+    return f"{abs(best - 1) * 100:.0f}"
+
+
+def plot_gain_tt(results):
+    plot_gain(results, "tt", results.plots / "gain_per_code.png")
+    return "plots/gain_per_code.png"
+
+
+def plot_gain_low(results):
+    plot_gain(results, results.corner_of("gain_peak", min), results.plots / "gain_per_code_worst.png",
+              ", lowest gain_peak")
+    return "plots/gain_per_code_worst.png"
+
+
+def plot_nf_curve(results):
+    worst_nf = results.corner_of("nf", max)
+    plot_nf(results, ["tt"] if worst_nf == "tt" else ["tt", worst_nf], find_row(results, "nf").maximum,
+            results.plots / "nf_vs_frequency.png")
+    return "plots/nf_vs_frequency.png"
+
+
+def plot_phase_seeds(results):
+    plot_phase(results, find_row(results, "phase").maximum, results.plots / "phase_seeds.png")
+    return "plots/phase_seeds.png"
+
+
+def phase_worst_corner(results):
+    worst_seeds = phase_worst(results)
+    return max(worst_seeds, key=worst_seeds.get)
+
+
+def linearity(results):
+    summary = []
+    for corner in results.corners:
+        points = {source: sorted((record for record in results.linearity
+                                  if record["corner"] == corner and record["source"] == source),
+                                 key=lambda record: record["pin_dbm"])
+                  for source in ("transistor", "model")}
+        if not points["transistor"] and not points["model"]:
+            continue
+        transistor = ", ".join(f"{iip3_dbm(point['pin_dbm'], point['fund_dbm'], point['im3_dbm']):.1f} at "
+                               f"{point['pin_dbm']:g}" for point in points["transistor"]) or "none"
+        model = points["model"]
+        run = model_fit.slope_run([point["pin_dbm"] for point in model],
+                                  [point["im3_dbm"] for point in model]) if len(model) > 1 else None
+        if run is None:
+            intercept = "no run of slope 3 within 0.3"
+        else:
+            chosen = model[run[0]:run[1] + 1]
+            value = model_fit.intercept_dbm([point["pin_dbm"] for point in chosen],
+                                            [point["fund_dbm"] for point in chosen],
+                                            [point["im3_dbm"] for point in chosen])
+            intercept = f"{value:.1f} from {chosen[0]['pin_dbm']:g} to {chosen[-1]['pin_dbm']:g}"
+        summary.append([corner, transistor, intercept])
+    return table(["corner", "IIP3, extracted, at each tone level (dBm at dBm)",
+                  "IIP3, model, slope-filtered (dBm, over dBm)"], summary)
+
+
+def plot_linearity_record(results):
+    path = results.plots / "im3_vs_pin.png"
+    if results.linearity is None:
+        path.unlink(missing_ok=True)
+        return None
+    plot_linearity(results.linearity, "tt", path)
+    return "plots/im3_vs_pin.png"
+
+
+def sweep_tables(results):
+    """IIP3 against g*R per stage, and the points without a result with their reasons."""
+    stages = list(dict.fromkeys(record["stage"] for record in results.sweep))
+    peaks = sweep_peak(results)
+    points = {(record["stage"], record["gr"]): record for record in results.sweep}
+    lines, failures = [], []
+    for gr in sorted({record["gr"] for record in results.sweep}):
+        line = [f"{gr:.2f}"]
+        for stage in stages:
+            record = points.get((stage, gr))
+            if record is None:
+                line.append("not run")
+            elif record["iip3_dbm"] is None:
+                line.append("not run" if record["status"].startswith("not run") else "failed")
+                failures.append([stage_name(stage), f"{gr:.2f}", record["status"].replace("|", "/")])
+            else:
+                line.append(f"{record['iip3_dbm']:.2f}")
+        lines.append(line)
+    lines.append(["peak at"] + [f"{peaks[stage]['gr']:.2f}" if stage in peaks else "none" for stage in stages])
+    return table(["g*R"] + [stage_name(stage) for stage in stages], lines), failures
+
+
+def sweep_failures(results):
+    failures = sweep_tables(results)[1]
+    return table(["sweep", "g*R", "reason"], failures) if failures else None
+
+
+def plot_sweep(results):
+    existing(results.plots / "iip3_vs_gr.png", "made by doc/record.py")
+    return "plots/iip3_vs_gr.png"
+
+
+def model(results):
+    lines = []
+    for corner in results.corners:
+        for record in sorted((record for record in results.model if record["corner"] == corner),
+                             key=lambda record: record["code"]):
+            lines.append([corner, record["code"], f"{record['transistor_peak_db']:.2f}",
+                          f"{record['model_peak_db']:.2f}",
+                          f"{record['model_peak_db'] - record['transistor_peak_db']:+.2f}"])
+    return table(["corner", "code", "extracted (dB)", "model (dB)", "difference (dB)"], lines)
+
+
+def model_largest(results):
+    record = largest_model_error(results)
+    return f"{abs(record['model_peak_db'] - record['transistor_peak_db']):.2f}"
+
+
+def crossed_corners(results):
+    return list(dict.fromkeys(record["corner"] for record in results.crossed))
+
+
+def crossed(results):
+    lines = []
+    for row, picked, at, missed, unmeasured in crossed_summary(results):
+        parts = [f"missed at {', '.join(missed)}"] if missed else []
+        parts += [f"not measured at {', '.join(unmeasured)}"] if unmeasured else []
+        status = "; ".join(parts) if parts else "met at every crossed corner"
+        lines.append([f"{row.name} ({row.unit})", limit_text(row), shown(picked, row.unit), at, status])
+    return table(["row", "limit", "worst", "at", "status"], lines)
+
+
+def phase_grid(results):
     """The balun's phase over the corner grid, without mismatch and over the seeds at its ends."""
-    if results.phase_grid is None:
-        return "The record of the phase over the corner grid (doc/records/phase_grid.csv) is not built yet."
     lines = []
     for view in ("schematic", "extracted"):
         nominal = [record for record in results.phase_grid if record["view"] == view and record["seeds"] == 0]
@@ -1058,214 +1023,232 @@ def phase_grid_text(results):
                       f"{high['greatest_deg']:.2f} ({high['corner']})", f"{seeded[0]['seeds']} at {len(seeded)} corners",
                       f"{seeded_low['least_deg']:.2f} ({seeded_low['corner']})",
                       f"{seeded_high['greatest_deg']:.2f} ({seeded_high['corner']})"])
-    return f"""The balun bench alone was also run by `make phase-grid` at every crossing of process (tt, ss, ff, sf, fs), supply (1.62, 1.8, 1.98 V), temperature (-20, 27, 85 C) and the R and C corners (nominal, high, low), on the schematic and on the extracted core, and then with the phase row's seeds at the five corners at either end. A corner is named process_supply_temperature_passives, with m for a negative temperature. The signed phase error in degrees is listed below (doc/records/phase_grid.csv).
+    return table(["view", "corners", "least, nominal", "greatest, nominal", "seeds", "least, seeded",
+                  "greatest, seeded"], lines)
 
-{table(["view", "corners", "least, nominal", "greatest, nominal", "seeds", "least, seeded", "greatest, seeded"], lines)}"""
+
+def coverage_worst(results):
+    return f"{max(value.value for value in results.values if value.row == 'coverage'):.2f}"
 
 
-def section_crossed(results):
-    if results.crossed is None:
-        return f"""### 4.9 Crossed corners
+def plot_core_layout(results):
+    existing(results.plots / "core_layout.png", "made by doc/record.py")
+    return "plots/core_layout.png"
 
-The record of the crossed corners (doc/records/crossed.csv) is not built yet.
 
-{phase_grid_text(results)}
-"""
-    corners = list(dict.fromkeys(record["corner"] for record in results.crossed))
+def core_checks(results):
     lines = []
-    for row, picked, at, missed, unmeasured in crossed_summary(results):
-        parts = [f"missed at {', '.join(missed)}"] if missed else []
-        parts += [f"not measured at {', '.join(unmeasured)}"] if unmeasured else []
-        status = "; ".join(parts) if parts else "met at every crossed corner"
-        lines.append([f"{row.name} ({row.unit})", limit_text(row), shown(picked, row.unit), at, status])
-    return f"""### 4.9 Crossed corners
-
-The locked corners pair slow transistors with high R and C and fast ones with low R and C. `make crossed` runs every bench but nf_pad and sweep_r once at {len(corners)} further corners that cross those pairings within the specification's ranges ({", ".join(corners)}), on the extracted core and with the phase row's seeds. Their definitions and every value are in the generated record doc/crossed.md. The worst value over those corners of every row held there is listed below, with the corners where it was missed or gave no value. ss_hot_low, where the phase balance once failed, is a corner of the front end's configuration and appears in the tables above.
-
-{table(["row", "limit", "worst", "at", "status"], lines)}
-
-Every miss is explained in Design failures (doc/failures.md). {crossed_phase_text(results)}
-
-{phase_grid_text(results)}
-"""
-
-
-def crossed_phase_text(results):
-    phases = [record for record in results.crossed if record["row"] == "phase" and record["worst"] is not None]
-    if not phases:
-        return "The phase row gave no value at a crossed corner."
-    top = max(phases, key=lambda record: record["worst"])
-    limit = find_row(results, "phase").maximum
-    return (f"The phase rows name their own corners, so doc/crossed.md shows their values in brackets. Over the "
-            f"seeds the worst at a crossed corner is {shown(top['worst'], 'deg')} deg at {top['corner']}, "
-            f"against {limit:g} deg.")
-
-
-def section_port(results):
-    coverage = max(value.value for value in results.values if value.row == "coverage")
-    supplies = [results.corner_details[corner]["vdd"] for corner in results.corners]
-    phase = max(value.value for value in results.values if value.row in PHASE_ROWS)
-    port = [
-        ["supply", "65 nm core supply", f"1.8 V, {min(supplies):g} to {max(supplies):g} V", "SKY130 1.8 V devices"],
-        ["devices and P/N sizing", "65 nm inverters", "lvt N and P at L = 0.35 um, P/N width 2",
-         "Standard-Vt inverters at 1.62 V and -20 C run near threshold and lose most of their gm "
-         "(Design failures, section 1). lvt devices hold it over the corners, and P/N 2 centres the trip point."],
-        ["feedback resistors", "R = 1/g, 2R for g", "R_f = 2/(g - gds) per stage, res_high_po",
-         "The load's own gds takes part of its current, so R = 2/g leaves O short of mirroring X "
-         "(Design failures, section 6)."],
-        ["phase balance", "suggested capacitor at the direct path",
-         "R_d and a transmission gate in parallel, into C_bal as the gate capacitance of an lvt pair on XP",
-         f"Delays XP by the unit stage's pole. The gate's share of the conductance follows g2 where the resistor "
-         f"corner runs against the transistors', and C_bal follows the oxide of the lna_out inputs, not the MIM "
-         f"corner. The phase error stays within {phase:.2f} deg over {results.seeds} seeds at every corner "
-         f"(sections 4.6 and 4.9)."],
-        ["tank capacitors", "0.5 and 1.2 pF, MOS switched",
-         "2-bit bank of equal MIM units with their bottom plates on RFIN, a trim, lvt switches, res_high_po pull-ups to VDD",
-         f"Equal units keep the binary steps even, and coverage stays within {coverage:.2f} dB at every corner. "
-         "The bottom plates' parasitic adds to every code and the trim takes it back. The pull-ups reverse-bias the off switch."],
-    ]
-    return f"""## 5 Port to SKY130
-
-The changes from the reference design (A 300-800 MHz tunable LC filter and linearized inverter balun LNA, 65 nm CMOS, sections III and IV) are listed below with their reasons.
-
-{table(["item", "reference design", "this design", "reason"], port)}
-"""
-
-
-def section_measurement(results):
-    benches = [
-        ["codestep", "settling after the code is stepped 3 to 0 and 0 to 3 through the bank's drivers during a "
-                     "-60 dBm 403.5 MHz tone, until both switch nodes are within 1% of VDD and the output envelope within 0.5 dB"],
-        ["loops (command)", "loop gain and phase margin of Rb's loop and each R_f loop by Tian's two-injection method, "
-                            "with the probe inserted at run time into the leaf schematics that signoff passes "
-                            "(M. Tian and others, Striving for small-signal stability, IEEE Circuits and Devices Magazine, 2001)"],
-        ["idle", "supply current of the extracted core alone after power-up, the row of the core's own configuration"],
-    ]
-    return f"""## 6 Measurement
-
-Every bench is a plain ngspice deck in bench/ unless it is a command. The fixture holds a 50 Ohm source, the coil as 100 nH with 8.45 Ohm, a 0.15 pF pad, krabalunfront, and a sampler on each output with its clock held high by an inverter. The code for 403.5 MHz is the one with the highest .ac gain there, found by each deck. The noise bench holds the source at 290 K by `dtemp` from the circuit temperature, because ngspice 45 offsets a resistor's instance temperature by tnom in its noise. It also writes the NF curve over 300 to 500 MHz at the selected code, plotted in section 4.5. The two-tone window is 100 ns long and starts 200 ns after the tones, so that the Cc and Rb start-up tail lies below the floor bins. The IIP3 and NF arithmetic is in measure/ with pytest cases in tests/. The known-answer deck bench/nf_pad.sp checks the noise path at every corner.
-
-The benches added with the layout are listed below.
-
-{table(["bench", "what it prints"], benches)}
-"""
-
-
-def section_layout(results):
-    checks = []
     for name in ("drc", "lvs", "pex", "spec"):
         check = results.core_report["checks"].get(name)
         if check is None:
             raise DatasheetError(f"the core's report.json has no {name} check")
         items = "; ".join(f"{item['name']}: {item['text']}" for item in check["items"]) or "no item"
         notes = "; ".join(check["notes"]) or ""
-        checks.append([name, check["status"], items.replace("|", "/"), notes.replace("|", "/")])
-    faults = []
+        lines.append([name, check["status"], items.replace("|", "/"), notes.replace("|", "/")])
+    return table(["check", "status", "result", "notes"], lines)
+
+
+def faults(results):
+    lines = []
     for report in (results.report, results.core_report):
         check = report["checks"].get("faults")
         if check is None or not check["items"]:
             raise DatasheetError(f"the report.json of {report['name']} has no faults check")
-        faults += [[report["name"], item["name"], item["status"], fault_text(item["text"])] for item in check["items"]]
-    placement = [
-        ["bank", "the four MIMs in a 2 by 2 array, the switches beside the units' top-plate connections, the pull-ups "
-                 "as snakes over the array and between the bits, RFIN gathering the units' bottom plates and the trim's "
-                 "top plate on metal4 and leaving on the right edge"],
-        ["lna_in", "Cc as a 2 by 2 array of 22.3 um units, RFIN entering on metal4, G taken off the array's edge at "
-                   "two short points, Rb as a snake over the transconductor"],
-        ["lna_inv", "R_d at the left edge, C_bal's N and P gate capacitors in a column beside it and the "
-                    "transmission gate in the next, the two inverters side by side in the same orientation, XP and XN "
-                    "leaving as a pair of tracks through the same channel"],
-        ["lna_out", "one row of N and one of P devices, common-centroid (load, transconductor for P, N, N, P, mirrored), "
-                    "each transconductor split in two halves of five fingers and each load in two of two fingers, a "
-                    "shorted dummy at each end, the nets on metal4 tracks between the rows"],
-        ["top", "XP and XN cross one gap with jogs of equal height, and every probed inner net is labelled in the top cell"],
-    ]
-    return f"""## 7 Layout
-
-The core is drawn by one Magic Tcl script, layout/core.tcl, with the kit's device generators for every MOS, MIM and poly resistor. The leaves are cells of their own, named as their subcircuits and placed as instances named as in the parent netlist (xbank, xlna_in, xlna_inv, xlna_out), so that the extracted inner nets carry the schematic's names. They sit in a row in signal order on a common VSS rail of metal3, and their VDD rails rise to one bus over the row. The core measures {results.width:.1f} by {results.height:.1f} um ({results.area:.0f} um2, from the LVS check of the core's configuration). The picture below is rendered from the GDS by `make datasheet`.
-
-![core layout](plots/core_layout.png)
-
-The placement choices that the figures depend on are listed below.
-
-{table(["block", "layout"], placement)}
-
-The drawn core is signed off by its own configuration, {CORE}, of kind analog. Its last run of {results.core_date} gives the verdict {results.core_report['verdict']} with the checks below. The planted faults follow in the next table.
-
-{table(["check", "status", "result", "notes"], checks)}
-
-The front end's configuration gives krabalunfront its layout key, so every bench simulates the extracted core. Both configurations carry a planted fault, each a slip made where a designer could make it: C_bal's gate capacitors drawn and netlisted 1.5 um long for 0.5 um, which the phase row must catch, and XN's channel track in lna_inv set at XP's height, which LVS must catch. The last runs give the results below.
-
-{table(["configuration", "fault", "status", "result"], faults)}
-"""
+        lines += [[report["name"], item["name"], item["status"], fault_text(item["text"])] for item in check["items"]]
+    return table(["configuration", "fault", "status", "result"], lines)
 
 
-def fault_text(text):
-    """signoff's result of a fault without LVS's lists of unmatched nets, which stay in report.json."""
-    parts = [part for part in text.split("; ") if not part.startswith("unmatched nets")]
-    return "; ".join(parts).replace("|", "/")
-
-
-def section_open(results):
-    high = max(results.corners, key=results.idd.get)
-    low = min(results.corners, key=results.idd.get)
+def rows_met(results):
+    """The count of binding and project rows while signoff/pending is empty, when every one is met."""
     if results.pending:
-        text = f"""## 8 Open items
-
-Every open item stands in signoff/pending and is printed by CI. The items are listed below with their reasons.
-
-{table(["item", "reason"], [[f"`{key}`", reason] for key, reason in results.pending])}
-"""
-    else:
-        text = "## 8 Open items\n\nsignoff/pending holds no item, so every binding and project row of both configurations is met and every part is built.\n"
-    stretch = [row for row in results.rows if row.stretch and results.status[row.name].startswith("missed")]
-    if stretch:
-        text += "\nThe stretch rows below are missed. They gate nothing, and signoff prints each as a note.\n\n"
-        text += table(["row", "limit", "tt", "view"],
-                      [[f"{row.name} ({row.unit})", limit_text(row), cell(summarize(results.of(row.name, "tt"), row.minimum,
-                                                                                   row.maximum), row.unit), view_of(row)]
-                       for row in stretch]) + "\n"
-    if results.crossed is not None:
-        listed = [[f"{row.name} ({row.unit})", ", ".join(missed), ", ".join(unmeasured)]
-                  for row, _, _, missed, unmeasured in crossed_summary(results) if missed or unmeasured]
-        if listed:
-            text += ("\nAt the crossed corners of section 4.9, which CI does not run, the rows below are missed or gave "
-                     "no value. Each is listed with its cause in Design failures (doc/failures.md).\n\n")
-            text += table(["row", "missed at", "no value at"], listed) + "\n"
-    sections = {"linearity.csv": "4.7", "model.csv": "4.8", "crossed.csv": "4.9", "phase_grid.csv": "4.9"}
-    for name in results.missing:
-        text += f"\nThe record {name} in doc/records/ is not built yet, and section {sections[name]} says so.\n"
-    text += (f"\nThe supply current follows the process ({shown(results.idd[high], 'mA')} mA at {high}, "
-             f"{shown(results.idd[low], 'mA')} mA at {low}), and a bias that holds g*R and current over the corners is later work.\n")
-    return text
+        return None
+    rows = [row for row in results.rows if not row.stretch]
+    unmet = [row.name for row in rows if not results.status[row.name].startswith("met")]
+    if unmet:
+        raise DatasheetError(f"{', '.join(unmet)} not met, and signoff/pending holds no item")
+    return str(len(rows))
 
 
-def compose(results):
-    head = f"""# krabalunfront datasheet
-
-This file is generated by `make datasheet` (doc/datasheet.py) from the last `signoff run` on {CONFIG} ({results.run_date}) and on {CORE} ({results.core_date}), and from the records in doc/records/. It is not edited by hand.
-
-Tunable LC pre-filter and inverter balun LNA, 320 to 480 MHz, SKY130, 1.8 V.
-"""
-    sections = [head, section_description(results), section_pins(results), section_blocks(results),
-                section_performance(results), section_port(results), section_measurement(results),
-                section_layout(results), section_open(results)]
-    return "\n".join(section.rstrip("\n") + "\n" for section in sections)
+def pending(results):
+    if not results.pending:
+        return None
+    return table(["item", "reason"], [[f"`{key}`", reason] for key, reason in results.pending])
 
 
-def draw(results):
-    results.plots.mkdir(parents=True, exist_ok=True)
-    low_gain = results.corner_of("gain_peak", min)
-    worst_nf = results.corner_of("nf", max)
-    plot_gain(results, "tt", results.plots / "gain_per_code.png")
-    plot_gain(results, low_gain, results.plots / "gain_per_code_worst.png", ", lowest gain_peak")
-    plot_nf(results, ["tt"] if worst_nf == "tt" else ["tt", worst_nf], find_row(results, "nf").maximum,
-            results.plots / "nf_vs_frequency.png")
-    plot_phase(results, find_row(results, "phase").maximum, results.plots / "phase_seeds.png")
-    if results.linearity is not None:
-        plot_linearity(results.linearity, "tt", results.plots / "im3_vs_pin.png")
-    else:
-        (results.plots / "im3_vs_pin.png").unlink(missing_ok=True)
+def stretch_missed(results):
+    rows = [row for row in results.rows if row.stretch and results.status[row.name].startswith("missed")]
+    if not rows:
+        return None
+    return table(["row", "limit", "tt", "view"],
+                 [[f"{row.name} ({row.unit})", limit_text(row),
+                   cell(summarize(results.of(row.name, "tt"), row.minimum, row.maximum), row.unit), view_of(row)]
+                  for row in rows])
+
+
+def crossed_missed(results):
+    lines = [[f"{row.name} ({row.unit})", ", ".join(missed), ", ".join(unmeasured)]
+             for row, _, _, missed, unmeasured in crossed_summary(results) if missed or unmeasured]
+    return table(["row", "missed at", "no value at"], lines) if lines else None
+
+
+def records_missing(results):
+    if not results.missing:
+        return None
+    return table(["record", "made by"], [[f"doc/records/{name}.csv", f"`{OPTIONAL[name]}`"]
+                                         for name in results.missing])
+
+
+def idd_corner(results, pick):
+    return pick(results.corners, key=results.idd.get)
+
+
+def needing(record, filler):
+    """The filler, giving None while the optional record is not built."""
+    return lambda results: None if getattr(results, record) is None else filler(results)
+
+
+FILLERS = {
+    "run_date":             lambda results: results.run_date,
+    "run_verdict":          lambda results: results.report["verdict"],
+    "core_date":            lambda results: results.core_date,
+    "core_verdict":         lambda results: results.core_report["verdict"],
+    "peak_low_tt":          lambda results: f"{min(results.peaks['tt'].values()):.0f}",
+    "peak_high_tt":         lambda results: f"{max(results.peaks['tt'].values()):.0f}",
+    "vdd_range":            lambda results: f"{min(supplies(results)):g} to {max(supplies(results)):g}",
+    "sweep_peak_gr":        lambda results: f"{sweep_peak_all(results):.2f}",
+    "rf_trim_open":         rf_trim_open,
+    "corners":              lambda results: ", ".join(corner_text(name, results.corner_details[name])
+                                                      for name in results.corners),
+    "seeds":                lambda results: str(results.seeds),
+    "specification_rows":   specification_rows,
+    "supply_current":       supply_current,
+    "project_rows":         project_rows,
+    "bank_span":            bank_span,
+    "stretch_rows":         stretch_rows,
+    "row_definitions":      row_definitions,
+    "peak_frequencies":     peak_frequencies,
+    "gain_low_corner":      lambda results: results.corner_of("gain_peak", min),
+    "plot_gain_tt":         plot_gain_tt,
+    "plot_gain_low":        plot_gain_low,
+    "nf_high_corner":       lambda results: results.corner_of("nf", max),
+    "nf_limit":             lambda results: f"{find_row(results, 'nf').maximum:g}",
+    "plot_nf":              plot_nf_curve,
+    "phase_worst":          lambda results: shown(max(phase_worst(results).values()), "deg"),
+    "phase_worst_corner":   phase_worst_corner,
+    "phase_limit":          lambda results: f"{find_row(results, 'phase').maximum:g}",
+    "plot_phase":           plot_phase_seeds,
+    "linearity":            needing("linearity", linearity),
+    "plot_linearity":       plot_linearity_record,
+    "sweep":                lambda results: sweep_tables(results)[0],
+    "sweep_failures":       sweep_failures,
+    "plot_sweep":           plot_sweep,
+    "model_limit":          lambda results: f"{find_row(results, 'model').maximum:g}",
+    "model":                needing("model", model),
+    "model_largest":        needing("model", model_largest),
+    "model_largest_code":   needing("model", lambda results: str(largest_model_error(results)["code"])),
+    "model_largest_corner": needing("model", lambda results: largest_model_error(results)["corner"]),
+    "crossed_count":        needing("crossed", lambda results: str(len(crossed_corners(results)))),
+    "crossed_corners":      needing("crossed", lambda results: ", ".join(crossed_corners(results))),
+    "crossed":              needing("crossed", crossed),
+    "crossed_phase_worst":  needing("crossed", lambda results: shown(crossed_phase(results)["worst"], "deg")),
+    "crossed_phase_corner": needing("crossed", lambda results: crossed_phase(results)["corner"]),
+    "phase_grid":           needing("phase_grid", phase_grid),
+    "coverage_worst":       coverage_worst,
+    "core_width":           lambda results: f"{results.width:.1f}",
+    "core_height":          lambda results: f"{results.height:.1f}",
+    "core_area":            lambda results: f"{results.area:.0f}",
+    "plot_core_layout":     plot_core_layout,
+    "core_checks":          core_checks,
+    "faults":               faults,
+    "rows_met":             rows_met,
+    "pending":              pending,
+    "stretch_missed":       stretch_missed,
+    "crossed_missed":       needing("crossed", crossed_missed),
+    "records_missing":      records_missing,
+    "idd_high":             lambda results: shown(results.idd[idd_corner(results, max)], "mA"),
+    "idd_high_corner":      lambda results: idd_corner(results, max),
+    "idd_low":              lambda results: shown(results.idd[idd_corner(results, min)], "mA"),
+    "idd_low_corner":       lambda results: idd_corner(results, min),
+}
+
+
+# ------------------------------------------------------------------------------
+# Source
+# ------------------------------------------------------------------------------
+
+MARKER  = re.compile(r"\{\{(.*?)\}\}")
+NAME    = re.compile(r"[a-z][a-z0-9_]*")
+PICTURE = re.compile(r"!\[[^\]]*\]\([^)]*\)")
+
+
+def markers(source):
+    """The marker names of a source in order, each checked for its form."""
+    names = []
+    for match in MARKER.finditer(source):
+        if not NAME.fullmatch(match.group(1)):
+            raise DatasheetError(f"'{match.group(0)}' is not a marker of the form {{{{name}}}}")
+        names.append(match.group(1))
+    rest = MARKER.sub("", source)
+    if "{{" in rest or "}}" in rest:
+        raise DatasheetError("the source holds a '{{' or '}}' that opens or closes no marker")
+    return names
+
+
+def aligned(paragraph):
+    """A paragraph of table lines padded as table() pads them, any other paragraph unchanged."""
+    lines = paragraph.splitlines()
+    if not all(line.startswith("|") for line in lines):
+        return paragraph
+    rows = []
+    for line in lines:
+        line = line.rstrip()
+        if len(line) < 2 or not line.endswith("|"):
+            raise DatasheetError(f"table line '{line}' does not end in '|'")
+        rows.append([item.strip() for item in line[1:-1].split("|")])
+    if len(rows) < 2 or not all(re.fullmatch(r":?-+:?", item) for item in rows[1]):
+        raise DatasheetError(f"the table that starts '{lines[0]}' has no separator line")
+    if any(len(row) != len(rows[0]) for row in rows):
+        raise DatasheetError(f"the table that starts '{lines[0]}' has rows of unequal length")
+    return table(rows[0], rows[2:])
+
+
+def fill(source, fillers, results):
+    """The source with every marker replaced by the text of its filler.
+
+    A marker with no filler and a filler with no marker both fail. When a filler
+    gives None, the paragraph that holds its marker is left out, and a table or
+    picture goes together with the sentence before it that introduces it.
+    """
+    names = list(dict.fromkeys(markers(source)))
+    unknown = [name for name in names if name not in fillers]
+    if unknown:
+        raise DatasheetError(f"the source has markers with no filler: {', '.join(unknown)}")
+    unused = [name for name in fillers if name not in names]
+    if unused:
+        raise DatasheetError(f"fillers with no marker in the source: {', '.join(unused)}")
+
+    texts = {}
+    for name in names:
+        text = fillers[name](results)
+        if text is not None and not isinstance(text, str):
+            raise DatasheetError(f"the filler of {{{{{name}}}}} gives {type(text).__name__}, not text")
+        texts[name] = text
+
+    paragraphs = re.split(r"\n[ \t]*\n", source.strip("\n"))
+    left_out = set()
+    for index, paragraph in enumerate(paragraphs):
+        if not any(texts[name] is None for name in MARKER.findall(paragraph)):
+            continue
+        left_out.add(index)
+        alone = paragraph.strip()
+        if MARKER.fullmatch(alone) or PICTURE.fullmatch(alone):
+            if index == 0 or paragraphs[index - 1].startswith("#"):
+                raise DatasheetError(f"'{alone}' gives nothing, and no sentence before it introduces it")
+            left_out.add(index - 1)
+
+    kept = [MARKER.sub(lambda match: texts[match.group(1)], paragraph)
+            for index, paragraph in enumerate(paragraphs) if index not in left_out]
+    return "\n\n".join(aligned(paragraph) for paragraph in kept) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -1274,17 +1257,18 @@ def draw(results):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("--source", default=DOC / "datasheet.in.md", type=Path)
     parser.add_argument("--signoff", default=ROOT / "build" / "signoff", type=Path)
     parser.add_argument("--records", default=DOC / "records", type=Path)
     parser.add_argument("--output", default=DOC / "datasheet.md", type=Path)
     parser.add_argument("--allow-missing", action="append", default=[], choices=OPTIONAL, metavar="NAME",
-                        help=f"list a record as not built yet instead of failing ({', '.join(OPTIONAL)})")
+                        help=f"leave out what a record not built yet would show ({', '.join(OPTIONAL)})")
     options = parser.parse_args(arguments)
 
     try:
+        source = existing(options.source, "the datasheet's source").read_text()
         results = Results(options.signoff, options.records, options.output.parent / "plots", options.allow_missing)
-        text = compose(results)
-        draw(results)
+        text = fill(source, FILLERS, results)
     except DatasheetError as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_datasheet.py   worst values, NF curve and inputs of the datasheet
+# test_datasheet.py   worst values, inputs and source markers of the datasheet
 # ==============================================================================
 
 import importlib.util
@@ -168,3 +168,85 @@ def test_garbled_record_line_fails(tmp_path):
     path.write_text("corner,code,transistor_peak_db,model_peak_db\ntt,0,27.8,27.6\ntt,4,26.9,26.8\n")
     with pytest.raises(DatasheetError, match="line 3"):
         datasheet.read_record(path, datasheet.model_columns(CORNERS))
+
+
+# ------------------------------------------------------------------------------
+# Source and markers
+# ------------------------------------------------------------------------------
+
+def text(value):
+    return lambda results: value
+
+
+def test_markers_are_filled_inline_and_as_blocks():
+    source = "# Title\n\nGain is {{gain}} dB at {{corner}}, and {{gain}} dB again.\n\nListed below.\n\n{{rows}}\n"
+    fillers = {"gain": text("25.48"), "corner": text("tt"), "rows": text("| a | b |\n|---|---|\n| 1 | 2 |")}
+    filled = datasheet.fill(source, fillers, None)
+    assert filled == ("# Title\n\nGain is 25.48 dB at tt, and 25.48 dB again.\n\nListed below.\n\n"
+                      "| a | b |\n|---|---|\n| 1 | 2 |\n")
+
+
+def test_marker_with_no_filler_fails():
+    with pytest.raises(DatasheetError, match="no filler: trim_pin"):
+        datasheet.fill("# Title\n\nTRIM switches {{trim_pin}} pF.\n", {}, None)
+
+
+def test_filler_with_no_marker_fails():
+    with pytest.raises(DatasheetError, match="no marker in the source: board"):
+        datasheet.fill("# Title\n\nGain is {{gain}} dB.\n", {"gain": text("25"), "board": text("0.2")}, None)
+
+
+@pytest.mark.parametrize("source", ["Gain {{ gain }}.", "Gain {{Gain}}.", "Gain {{gain}.", "Gain {{gain}} }}."])
+def test_garbled_marker_fails(source):
+    with pytest.raises(DatasheetError):
+        datasheet.fill(source, {"gain": text("25")}, None)
+
+
+def test_real_source_and_fillers_agree():
+    source = (ROOT / "doc" / "datasheet.in.md").read_text()
+    assert set(datasheet.markers(source)) == set(datasheet.FILLERS)
+
+
+def test_nothing_leaves_out_a_table_with_its_introduction():
+    source = "# Title\n\nFirst.\n\nThe misses are listed below.\n\n{{misses}}\n\nLast.\n"
+    filled = datasheet.fill(source, {"misses": text(None)}, None)
+    assert filled == "# Title\n\nFirst.\n\nLast.\n"
+
+
+def test_nothing_leaves_out_a_picture_with_its_introduction():
+    source = "# Title\n\nFirst.\n\nPlotted below.\n\n![curve]({{plot}})\n\nLast.\n"
+    assert datasheet.fill(source, {"plot": text(None)}, None) == "# Title\n\nFirst.\n\nLast.\n"
+
+
+def test_nothing_leaves_out_only_its_own_sentence():
+    source = "# Title\n\nFirst.\n\nThe model is off by {{error}} dB.\n\nLast.\n"
+    assert datasheet.fill(source, {"error": text(None)}, None) == "# Title\n\nFirst.\n\nLast.\n"
+
+
+def test_nothing_without_an_introduction_fails():
+    with pytest.raises(DatasheetError, match="introduces"):
+        datasheet.fill("# Title\n\n{{misses}}\n", {"misses": text(None)}, None)
+
+
+def test_filler_giving_a_number_fails():
+    with pytest.raises(DatasheetError, match="not text"):
+        datasheet.fill("# Title\n\nGain is {{gain}} dB.\n", {"gain": text(25.48)}, None)
+
+
+def test_hand_written_table_is_aligned():
+    source = "Listed below.\n\n| pin | supply |\n|---|---|\n| VDD | {{range}} V |\n"
+    filled = datasheet.fill(source, {"range": text("1.62 to 1.98")}, None)
+    assert filled.splitlines()[2:] == ["| pin | supply         |", "|-----|----------------|",
+                                       "| VDD | 1.62 to 1.98 V |"]
+
+
+@pytest.mark.parametrize("rows", ["| a | b |\n| 1 | 2 |", "| a | b |\n|---|---|\n| 1 |", "| a | b |\n|---|---|\n| 1 | 2"])
+def test_garbled_table_fails(rows):
+    with pytest.raises(DatasheetError):
+        datasheet.fill(f"Listed below.\n\n{rows}\n", {}, None)
+
+
+def test_missing_source_fails(tmp_path, capsys):
+    assert datasheet.main(["--source", str(tmp_path / "datasheet.in.md"), "--output", str(tmp_path / "out.md")]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert not (tmp_path / "out.md").exists()
