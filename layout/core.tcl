@@ -266,6 +266,17 @@ proc res {name x y w l} {
         B [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy - $ry + 0.625}] [expr {$cy - $ry + 2.67}]]]
 }
 
+# R_f of each stage, one segment with the values of the stages' netlists
+set rf_sheet 325
+set rf_head  59
+set rf_width 5.73
+set rf_dl    0.247
+
+proc feedback_resistor {name x y ohms} {
+    global rf_sheet rf_head rf_width rf_dl
+    return [res $name $x $y $rf_width [expr {($ohms - $rf_head) * $rf_width / $rf_sheet - $rf_dl}]]
+}
+
 # ------------------------------------------------------------------------------
 # Leaf: bank
 # ------------------------------------------------------------------------------
@@ -596,7 +607,7 @@ proc draw_lna_in {} {
     rect nwell [dict get $mp1 xr] [expr {[dict get $mp1 yb] - 0.265}] [dict get $mp2 xl] [expr {[dict get $mp1 yt] + 0.265}]
 
     # R_f beyond the load
-    set rf [res xrf [expr {[dict get $mn2 xr] + 1.2}] $ybase 5.73 [expr {(277 - 59) * 5.73 / 325 - 0.247}]]
+    set rf [feedback_resistor xrf [expr {[dict get $mn2 xr] + 1.2}] $ybase 277]
     set width [expr {[dict get $rf xr] + 0.6 + 2.6}]
 
     # Rb over the transconductor, both ends at its bottom. Its segment length
@@ -728,7 +739,7 @@ proc draw_lna_inv {} {
     rect nwell [dict get $tp xr] [expr {[dict get $tp yb] - 0.265}] [dict get $mp1 xl] [expr {[dict get $tp yt] + 0.265}]
 
     # R_f, body under both tracks
-    set rf [res xrf [expr {[dict get $mn2 xr] + 1.2}] 1.2 5.73 [expr {(355 - 59) * 5.73 / 325 - 0.247}]]
+    set rf [feedback_resistor xrf [expr {[dict get $mn2 xr] + 1.2}] 1.2 355]
     set width [expr {[dict get $rf xr] + 0.6 + 2.6}]
 
     # channel tracks
@@ -900,8 +911,7 @@ proc draw_lna_out {} {
     set finger {n,xtor 2 n,load 2.5 n,dummy 2.5 p,xtor 4 p,load 5 p,dummy 5}
 
     # R_f of the P half at the left end, sized for g*R = 1
-    set rlen [expr {(497 - 59) * 5.73 / 325 - 0.247}]
-    set rfp [res xrfp [expr {$edge + 0.6}] $nbase 5.73 $rlen]
+    set rfp [feedback_resistor xrfp [expr {$edge + 0.6}] $nbase 497]
     set x0 [expr {[dict get $rfp xr] + 1.0}]
 
     # N row, ring bottoms aligned
@@ -945,7 +955,7 @@ proc draw_lna_out {} {
     foreach item $devices { set ptop [expr {max($ptop, [dict get [lindex $item 3] yt])}] }
 
     # R_f of the N half at the right end
-    set rfn [res xrfn [expr {max($xend, $x - 0.53) + 1.0}] $nbase 5.73 $rlen]
+    set rfn [feedback_resistor xrfn [expr {max($xend, $x - 0.53) + 1.0}] $nbase 497]
     set width  [expr {[dict get $rfn xr] + 0.6 + $edge}]
     set height [expr {max($ptop, [dict get $rfn yt]) + 1.0 + $rail}]
 

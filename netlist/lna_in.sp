@@ -5,6 +5,11 @@
 
 .subckt lna_in RFIN X1 VDD VSS gr=1
 
+* R_f is one res_high_po segment of rf_sheet * (l + rf_dl) / rf_width + rf_head,
+* both heads included, and its body stays at rf_body_min or more in the g*R
+* sweep. layout/core.tcl draws it with the same values.
+.param rf_sheet=325 rf_head=59 rf_width=5.73 rf_dl=0.247 rf_body_min=20
+
 * coupling and self-bias
 xcc  RFIN G   sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 m=4            $ 4.0 pF, units under the 30 um limit
 xrb  X1   G   VSS sky130_fd_pr__res_high_po w=0.35 l=47.9             $ 48 kOhm, Miller 17 kOhm at G
@@ -20,6 +25,6 @@ xmn2 O1 X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=0.35 nf=9
 + ad={0.145*18*10/9} as={0.145*18*10/9} pd={10*2.29} ps={10*2.29}    $ g1 set by NF at ss_hot
 xmp2 O1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 nf=9
 + ad={0.145*36*10/9} as={0.145*36*10/9} pd={10*4.29} ps={10*4.29}
-xrf  O1 X1 VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*277-59, 20)*5.73/325-0.247}  $ R_f = gr*2/(g1 - gds1)
+xrf  O1 X1 VSS sky130_fd_pr__res_high_po w={rf_width} l={max(gr*277-rf_head, rf_body_min)*rf_width/rf_sheet-rf_dl}  $ R_f = gr*2/(g1 - gds1)
 
 .ends lna_in

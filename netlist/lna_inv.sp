@@ -4,6 +4,11 @@
 
 .subckt lna_inv X1 XP XN VDD VSS gr=1
 
+* R_f is one res_high_po segment of rf_sheet * (l + rf_dl) / rf_width + rf_head,
+* both heads included, and its body stays at rf_body_min or more in the g*R
+* sweep. layout/core.tcl draws it with the same values.
+.param rf_sheet=325 rf_head=59 rf_width=5.73 rf_dl=0.247 rf_body_min=20
+
 * transconductor g2, 6 mS
 xmn1 XN X1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=7
 + ad={0.145*14*8/7} as={0.145*14*8/7} pd={8*2.29} ps={8*2.29}
@@ -15,7 +20,7 @@ xmn2 O2 XN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=7
 + ad={0.145*14*8/7} as={0.145*14*8/7} pd={8*2.29} ps={8*2.29}
 xmp2 O2 XN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=7
 + ad={0.145*28*8/7} as={0.145*28*8/7} pd={8*4.29} ps={8*4.29}
-xrf  O2 XN VSS sky130_fd_pr__res_high_po w=5.73 l={max(gr*355-59, 20)*5.73/325-0.247}  $ R_f = gr*2/(g2 - gds2)
+xrf  O2 XN VSS sky130_fd_pr__res_high_po w={rf_width} l={max(gr*355-rf_head, rf_body_min)*rf_width/rf_sheet-rf_dl}  $ R_f = gr*2/(g2 - gds2)
 
 * phase balance, R_d and C_bal match the XN pole
 xrd  X1 XP VSS sky130_fd_pr__res_high_po w=5.73 l=3.55               $ 274 Ohm, resistive share of R_d
