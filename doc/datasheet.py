@@ -835,9 +835,10 @@ def supplies(results):
 # ------------------------------------------------------------------------------
 # Fillers
 # ------------------------------------------------------------------------------
-# Each filler gives the text of one marker of the source. A filler gives None
-# when it has nothing to show, for example a record that --allow-missing lets
-# through, and the paragraph that holds its marker is then left out.
+# Each marker of the source has one filler here and one entry in FILLERS. A
+# filler gives None when it has nothing to show, for example a record that
+# --allow-missing lets through, and the paragraph that holds its marker is then
+# left out.
 
 def specification_rows(results):
     return rows_table(results, [row for row in results.rows if row.locked and not row.stretch])
