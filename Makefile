@@ -5,6 +5,8 @@
 CONFIG    := signoff/krabalunfront.toml
 CORE      := signoff/krabalunfront_core.toml
 GDS       := build/gds/krabalunfront.gds
+SAMPLER   := build/gds/sampler.gds
+LAYOUTS   := $(GDS) $(SAMPLER)
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORNERS   := tt ss_hot ss_cold ff_cold ss_hot_low
 BENCHES   := ac cap noise twotone balun func startup stab nf_pad
@@ -23,21 +25,21 @@ CROSSED_BENCHES := ac cap noise twotone balun func startup stab codestep loops m
 # Benches, on the extracted core
 # ------------------------------------------------------------------------------
 
-tt: $(GDS)
+tt: $(LAYOUTS)
 	$(SIM) ac noise twotone --corner tt
 
-corners: $(GDS)
+corners: $(LAYOUTS)
 	@for corner in $(CORNERS); do \
 	  $(SIM) $(BENCHES) --corner $$corner --samples 0 || exit 1; \
 	done
 
-mc: $(GDS)
+mc: $(LAYOUTS)
 	@for corner in $(CORNERS); do \
 	  $(SIM) balun --corner $$corner || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn core and sampler
 # ------------------------------------------------------------------------------
 
 # Magic writes the generator cells into its working folder, so it runs in
@@ -51,9 +53,17 @@ $(GDS): layout/core.tcl
 	@if grep -q "^Error" build/gds/magic.log || [ ! -s $(GDS) ]; then \
 	  grep -B2 -A2 "^Error" build/gds/magic.log; rm -f $(GDS); exit 1; fi
 
-gds: $(GDS)
+$(SAMPLER): layout/sampler.tcl layout/primitives.tcl netlist/sampler.sp
+	@mkdir -p build/gds
+	@rm -f $(SAMPLER)
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sampler.tcl > magic_sampler.log 2>&1 \
+	  || { tail -20 magic_sampler.log; exit 1; }
+	@if grep -q "^Error" build/gds/magic_sampler.log || [ ! -s $(SAMPLER) ]; then \
+	  grep -B2 -A2 "^Error" build/gds/magic_sampler.log; rm -f $(SAMPLER); exit 1; fi
 
-core: $(GDS)
+gds: $(LAYOUTS)
+
+core: $(LAYOUTS)
 	signoff run $(CORE)
 	$(SIM) $(BENCHES) --corner tt --samples 0
 
@@ -67,7 +77,7 @@ CORNER ?= tt
 # MODEL_LINEARITY=1 adds the linearity sweep that CI leaves out. The old run
 # folder is removed first, so that a run that never starts leaves no stale
 # log to record. What the run printed is recorded before its status is passed on.
-model: $(GDS)
+model: $(LAYOUTS)
 	@rm -rf $(RUNS).model/spec/model/$(CORNER); status=0; \
 	MODEL_LINEARITY=1 $(SIM) model --corner $(CORNER) || status=$$?; \
 	python3 doc/record.py model $(RUNS).model/spec/model/$(CORNER) $(CORNER) || [ $$status -ne 0 ] || status=1; \
@@ -92,7 +102,7 @@ sweep-r:
 # cores each. signoff sim judges every row at the corner it is given, so the
 # record, not the exit status of a run, says which rows hold there. Every
 # corner is recorded, a failed one too, before the exit status is passed on.
-crossed: $(GDS)
+crossed: $(LAYOUTS)
 	@rm -rf build/crossed; mkdir -p build/crossed; status=0; \
 	for corner in $(CROSSED_CORNERS); do echo $$corner; done | xargs -P 4 -I CORNER sh -c \
 	  'signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner CORNER -j 2 --out build/crossed/CORNER \
@@ -106,7 +116,7 @@ crossed: $(GDS)
 # failed one too, before the exit status is passed on.
 GRID := build/phase_grid
 
-phase-grid: $(GDS)
+phase-grid: $(LAYOUTS)
 	@rm -rf $(GRID); mkdir -p $(GRID); status=0; \
 	python3 bench/phase_grid.py config > $(GRID)/grid.toml || exit 1; \
 	corners=$$(python3 bench/phase_grid.py names); \
@@ -134,7 +144,7 @@ datasheet:
 test:
 	python3 -m pytest -q tests
 
-check: test $(GDS)
+check: test $(LAYOUTS)
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -45,6 +45,8 @@ The core is drawn by one Magic Tcl script, layout/core.tcl, from the kit's devic
 
 ![core layout](doc/plots/core_layout.png)
 
+The sampler, a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt with 0.5 pF of cap_mim_m3_1, is drawn by layout/sampler.tcl as a cell of its own, 34 by 21 um, with the switches in a column beside the MIM. The script takes the devices' sizes from netlist/sampler.sp and sources layout/primitives.tcl, which holds the drawing primitives of layout/core.tcl. The front end's configuration lists the sampler with its layout key, so its benches load OUTP and OUTN with the extracted cell. A third configuration, signoff/sampler.toml, holds the cell with DRC, LVS and one row on the switch's bandwidth into its hold capacitor.
+
 ## Use
 
 The two everyday commands are listed below.
@@ -52,13 +54,13 @@ The two everyday commands are listed below.
 | command | what it does |
 |---|---|
 | `make tt` | .ac at every code, .noise and the two-tone test on the extracted core at tt |
-| `make check` | pytest of the measurements, the GDS from layout/core.tcl, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make check` | pytest of the measurements, the GDS of the core and the sampler, then `signoff run` on every configuration in signoff/, then the pending list |
 
 Further targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make gds` | the core's GDS from layout/core.tcl |
+| `make gds` | the GDS of the core and of the sampler, from layout/core.tcl and layout/sampler.tcl |
 | `make core` | the GDS, `signoff run` on the core's configuration (DRC, LVS, extraction), then every bench at tt |
 | `make corners`, `make mc` | every bench at the five corners of the sign-off, and the balun with 30 mismatch seeds at each corner |
 | `make crossed` | every bench once at fourteen further corners that cross process, supply, temperature and the R and C corners, recorded in doc/crossed.md |
