@@ -19,7 +19,7 @@ CROSSED_CORNERS := ss_cold_hv ss_cold_low ff_hot_lv ff_hot_lv_high ff_hot_hv ff_
                    sf_hot fs_hot sf_cold fs_cold fs_cold_lv sf_cold_lv tt_hot_lv tt_cold_hv
 CROSSED_BENCHES := ac cap noise twotone balun func startup stab codestep loops model
 
-.PHONY: tt corners mc gds core model sweep-r crossed phase-grid datasheet test check
+.PHONY: tt corners mc gds core model sweep-r crossed phase-grid sampler datasheet test check
 
 # ------------------------------------------------------------------------------
 # Benches, on the extracted core
@@ -130,6 +130,17 @@ phase-grid: $(LAYOUTS)
 	signoff sim $(GRID)/grid.toml balun --schematic --corner $$ends -j 8 --out $(GRID)/schematic_seeds \
 	  > $(GRID)/schematic_seeds.log 2>&1 || status=1; \
 	python3 doc/record.py phase-grid $(GRID) || status=1; \
+	exit $$status
+
+# The samplers clocked as the downconverter clocks them, with the output
+# common mode and resistance, at every corner of the sign-off. Every corner
+# is recorded, a failed one too, before the exit status is passed on.
+sampler: $(LAYOUTS)
+	@rm -rf build/sampler; status=0; \
+	$(SIM) sampler_clocked --corner $$(echo $(CORNERS) | tr ' ' ',') -j 2 --out build/sampler \
+	  > build/sampler.log 2>&1 || status=1; \
+	cat build/sampler.log; \
+	python3 doc/record.py sampler build/sampler "$(CORNERS)" || status=1; \
 	exit $$status
 
 # The datasheet is built from the last signoff run of both configurations.

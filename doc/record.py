@@ -813,6 +813,108 @@ def phase_grid(kept):
 
 
 # ------------------------------------------------------------------------------
+# Clocked sampler
+# ------------------------------------------------------------------------------
+
+SAMPLER_FIGURES = ("track_gain_db", "clocked_gain_db", "out_cm_v", "rout_ohm", "rout_403_ohm")
+SAMPLER_HEADER  = ("corner", "view", "status") + SAMPLER_FIGURES
+
+
+def run_lines(config=CONFIG):
+    """The first line that signoff writes on a deck's run.sp at each corner of the configuration."""
+    try:
+        own = tomllib.loads(config.read_text())
+        locked = tomllib.loads((ROOT / own["include"]).read_text()) if "include" in own else {}
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"the corners cannot be read from {config}: {error}") from None
+    lines = {}
+    for corner in locked.get("corner", []) + own.get("corner", []):
+        line = f"* run at {corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C"
+        if "res" in corner:
+            line += f", res {corner['res']}, cap {corner['cap']}"
+        lines[corner["name"]] = line
+    return lines
+
+
+def check_deck_run(run_sp, corner, expected):
+    """A deck's run.sp must exist and begin with the corner's conditions."""
+    if not run_sp.is_file():
+        raise RecordError(f"{run_sp} is missing, so the run never started")
+    first = run_sp.read_text(errors="replace").split("\n", 1)[0].strip()
+    if first != expected:
+        raise RecordError(f"{run_sp} begins '{first}', not '{expected}' of {corner}")
+
+
+def run_view(cells_path):
+    """extracted or schematic, from the cells that signoff wrote for a run, or each cell's view when they differ."""
+    if not cells_path.is_file():
+        raise RecordError(f"{cells_path} is missing, so the run's view is unknown")
+    views = {}
+    for line in cells_path.read_text(errors="replace").splitlines():
+        found = re.fullmatch(r"\.subckt\s+(\S+).*", line.strip(), re.IGNORECASE)
+        if found:
+            views.setdefault(found.group(1).lower(), "schematic")
+        found = re.fullmatch(r"\* (\S+), extracted by Magic", line.strip())
+        if found:
+            views[found.group(1).lower()] = "extracted"
+    if not views:
+        raise RecordError(f"{cells_path} holds no cell")
+    if len(set(views.values())) == 1:
+        return views.popitem()[1]
+    return ", ".join(f"{cell} {view}" for cell, view in sorted(views.items()))
+
+
+def sampler_figures(log_path):
+    """Each figure of the clocked sampler bench, printed once in its log."""
+    figures = {}
+    for where, key, value in log_pairs(log_path, SAMPLER_FIGURES):
+        if key in figures:
+            raise RecordError(f"{where}: {key} is given twice")
+        figures[key] = value
+    if missing := [key for key in SAMPLER_FIGURES if key not in figures]:
+        errors = log_errors(log_path)
+        raise RecordError(f"{log_path} gives no {', '.join(missing)}" + (f" ({errors[-1]})" if errors else ""))
+    return figures
+
+
+def sampler_row(run_folder, corner, expected):
+    """Record fields of one corner: view, status and figures, with the reason in status when it failed."""
+    view = ""
+    try:
+        check_deck_run(run_folder / "run.sp", corner, expected)
+        view = run_view(run_folder / "cells.spice")
+        figures = sampler_figures(run_folder / "run.log")
+    except RecordError as error:
+        return [corner, view, f"failed: {error}"] + [""] * len(SAMPLER_FIGURES)
+    return [corner, view, "ok"] + [f"{figures[key]:.5g}" for key in SAMPLER_FIGURES]
+
+
+def sampler(kept, corners_text):
+    """Records the clocked sampler bench at every corner asked, from the runs that make sampler kept.
+
+    A corner that gave no figures is recorded with its reason, and the
+    record is written before that failure is passed on.
+    """
+    runs = Path(kept) / "spec" / "sampler_clocked"
+    lines = run_lines()
+    asked = corners_text.split()
+    if not asked:
+        raise RecordError("no corner was asked for")
+    if unknown := [name for name in asked if name not in lines]:
+        raise RecordError(f"{', '.join(unknown)} is not a corner of {CONFIG.name} ({', '.join(lines)})")
+
+    rows = [sampler_row(runs / corner, corner, lines[corner]) for corner in asked]
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    with open(RECORDS / "sampler.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(SAMPLER_HEADER)
+        writer.writerows(rows)
+    print(f"record.py: {len(rows)} corners recorded in doc/records/sampler.csv")
+    if failed := [row[0] for row in rows if row[2] != "ok"]:
+        raise RecordError(f"no figures at {', '.join(failed)}")
+
+
+# ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
 
@@ -836,13 +938,14 @@ def layout(gds_path):
 
 if __name__ == "__main__":
     commands = {"sweep": sweep, "layout": layout, "model": model, "linearity": linearity, "crossed": crossed,
-                "phase-ends": phase_ends, "phase-grid": phase_grid}
+                "phase-ends": phase_ends, "phase-grid": phase_grid, "sampler": sampler}
     arguments = {"sweep": (3, 4), "layout": (3,), "model": (4,), "linearity": (4,), "crossed": (5,),
-                 "phase-ends": (4,), "phase-grid": (3,)}
+                 "phase-ends": (4,), "phase-grid": (3,), "sampler": (4,)}
     if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) not in arguments[sys.argv[1]]:
         fail("usage: record.py sweep KEPT_FOLDER [\"GR POINTS\"] | layout GDS"
              " | model RUN_FOLDER CORNER | linearity RUN_FOLDER CORNER"
-             " | crossed KEPT_FOLDER \"CORNERS\" \"BENCHES\" | phase-ends KEPT_FOLDER COUNT | phase-grid KEPT_FOLDER")
+             " | crossed KEPT_FOLDER \"CORNERS\" \"BENCHES\" | phase-ends KEPT_FOLDER COUNT | phase-grid KEPT_FOLDER"
+             " | sampler RUN_FOLDER \"CORNERS\"")
     PLOTS.mkdir(exist_ok=True)
     try:
         commands[sys.argv[1]](*sys.argv[2:])

@@ -64,6 +64,7 @@ Further targets are listed below.
 | `make core` | the GDS, `signoff run` on the core's configuration (DRC, LVS, extraction), then every bench at tt |
 | `make corners`, `make mc` | every bench at the five corners of the sign-off, and the balun with 30 mismatch seeds at each corner |
 | `make crossed` | every bench once at fourteen further corners that cross process, supply, temperature and the R and C corners, recorded in doc/crossed.md |
+| `make sampler` | the samplers clocked at 4 x 403.5 MHz with 25% duty at the five corners of the sign-off, with the output common mode and resistance, recorded in doc/records/sampler.csv |
 | `make phase-grid` | the balun alone at 135 crossings of process, supply, temperature and the R and C corners in both views, then with 30 seeds at the ten corners at either end, recorded in doc/records/phase_grid.csv |
 | `make model CORNER=tt` | the model bench at one corner: fits the model from the extracted core, runs it under Verilator, and records the comparison and the linearity sweep in doc/records/ |
 | `make sweep-r` | IIP3 against g*R from 0.5 to 1.5 at tt on the schematic, every stage together and each alone, recorded in doc/sweep_r.md |
