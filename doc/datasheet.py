@@ -818,7 +818,8 @@ def section_blocks(results):
                     "lvt pair on XP",
          "g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.12 pF"],
         ["lna_out", "two matched halves, 2g3 into g3 each", "g3 4.3 mS, R_f 497 Ohm"],
-        ["sampler", "bench load, nfet_01v8_lvt in track and 0.5 pF MIM", "switch 60 um"],
+        ["sampler", "downconverter input, a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt into 0.5 pF MIM, drawn "
+                    "as a cell of its own", "N 90 um, P 24 um"],
     ]
     peaks = sweep_peak(results)
     if "all" in peaks:
@@ -866,7 +867,7 @@ def section_performance(results):
 
     return f"""## 4 Performance
 
-The figures below come from `signoff run {CONFIG}` of {results.run_date}, whose verdict is {verdict}, and from `signoff run {CORE}` of {results.core_date}, whose verdict is {core_verdict}. Every bench on the front end's configuration simulates the core extracted flat from its GDS (Magic, capacitance only) with the sampler loads as schematics, because the sampler is a bench load and never drawn. That view is called extracted below. The stab, loops and sweep_r benches drive the leaf schematics by design, and the cap bench takes rin and rbank_open from lna_in's chain and the bank alone as schematics. signoff prints every row of the front end as met on the schematic, because the extracted core enters only through the layout key of the parent, so the view column gives what each bench simulates.
+The figures below come from `signoff run {CONFIG}` of {results.run_date}, whose verdict is {verdict}, and from `signoff run {CORE}` of {results.core_date}, whose verdict is {core_verdict}. Every bench on the front end's configuration simulates the core extracted flat from its GDS (Magic, capacitance only), loaded by the samplers extracted from theirs. That view is called extracted below. The stab, loops and sweep_r benches drive the leaf schematics by design, and the cap bench takes rin and rbank_open from lna_in's chain and the bank alone as schematics. The view column gives what each bench simulates.
 
 The corners are {corners}. Each cell gives the worst value at that corner. Where a row is printed once per code, the cell gives the range over the four codes, and the phase row gives the worst of its {results.seeds} mismatch seeds. A cell reads n/a where the row's configuration leaves the corner out.
 
@@ -1143,7 +1144,7 @@ def section_measurement(results):
     ]
     return f"""## 6 Measurement
 
-Every bench is a plain ngspice deck in bench/ unless it is a command. The fixture holds a 50 Ohm source, the coil as 100 nH with 8.45 Ohm, a 0.15 pF pad, krabalunfront, and a sampler on each output with its clock held high by an inverter. The code for 403.5 MHz is the one with the highest .ac gain there, found by each deck. The noise bench holds the source at 290 K by `dtemp` from the circuit temperature, because ngspice 45 offsets a resistor's instance temperature by tnom in its noise. It also writes the NF curve over 300 to 500 MHz at the selected code, plotted in section 4.5. The two-tone window is 100 ns long and starts 200 ns after the tones, so that the Cc and Rb start-up tail lies below the floor bins. The IIP3 and NF arithmetic is in measure/ with pytest cases in tests/. The known-answer deck bench/nf_pad.sp checks the noise path at every corner.
+Every bench is a plain ngspice deck in bench/ unless it is a command. The fixture holds a 50 Ohm source, the coil as 100 nH with 8.45 Ohm, a 0.15 pF pad, krabalunfront, and a sampler on each output, held in track by its clock drivers. The code for 403.5 MHz is the one with the highest .ac gain there, found by each deck. The noise bench holds the source at 290 K by `dtemp` from the circuit temperature, because ngspice 45 offsets a resistor's instance temperature by tnom in its noise. It also writes the NF curve over 300 to 500 MHz at the selected code, plotted in section 4.5. The two-tone window is 100 ns long and starts 200 ns after the tones, so that the Cc and Rb start-up tail lies below the floor bins. The IIP3 and NF arithmetic is in measure/ with pytest cases in tests/. The known-answer deck bench/nf_pad.sp checks the noise path at every corner.
 
 The benches added with the layout are listed below.
 
