@@ -1110,6 +1110,72 @@ def board(kept, corners_text, board_text):
 
 
 # ------------------------------------------------------------------------------
+# Clocked sampler
+# ------------------------------------------------------------------------------
+
+SAMPLER_FIGURES = ("track_gain_db", "clocked_gain_db", "out_cm_v", "rout_ohm", "rout_403_ohm")
+SAMPLER_HEADER  = ("corner", "view", "status") + SAMPLER_FIGURES
+
+
+def run_view(cells_path):
+    """extracted or schematic, from the cells that signoff wrote for a run, or each cell's view when they differ."""
+    if not cells_path.is_file():
+        raise RecordError(f"{cells_path} is missing, so the run's view is unknown")
+    views = {}
+    for line in cells_path.read_text(errors="replace").splitlines():
+        found = re.fullmatch(r"\.subckt\s+(\S+).*", line.strip(), re.IGNORECASE)
+        if found:
+            views.setdefault(found.group(1).lower(), "schematic")
+        found = re.fullmatch(r"\* (\S+), extracted by Magic", line.strip())
+        if found:
+            views[found.group(1).lower()] = "extracted"
+    if not views:
+        raise RecordError(f"{cells_path} holds no cell")
+    if len(set(views.values())) == 1:
+        return views.popitem()[1]
+    return ", ".join(f"{cell} {view}" for cell, view in sorted(views.items()))
+
+
+def sampler_figures(log_path):
+    """Each figure of the clocked sampler bench, printed once in its log."""
+    figures = {}
+    for where, key, value in log_pairs(log_path, SAMPLER_FIGURES):
+        if key in figures:
+            raise RecordError(f"{where}: {key} is given twice")
+        figures[key] = value
+    if missing := [key for key in SAMPLER_FIGURES if key not in figures]:
+        errors = log_errors(log_path)
+        raise RecordError(f"{log_path} gives no {', '.join(missing)}" + (f" ({errors[-1]})" if errors else ""))
+    return figures
+
+
+def sampler_row(run_folder, corner):
+    """Record fields of one corner: view, status and figures, with the reason in status when it failed."""
+    view = ""
+    try:
+        deck_run(run_folder, corner)
+        view = run_view(run_folder / "cells.spice")
+        figures = sampler_figures(run_folder / "run.log")
+    except RecordError as error:
+        return [corner, view, f"failed: {error}"] + [""] * len(SAMPLER_FIGURES)
+    return [corner, view, "ok"] + [f"{figures[key]:.5g}" for key in SAMPLER_FIGURES]
+
+
+def sampler(kept, corners_text):
+    """Records the clocked sampler bench at every corner asked, from the runs that make sampler kept.
+
+    A corner that gave no figures is recorded with its reason, and the
+    record is written before that failure is passed on.
+    """
+    asked = asked_corners(corners_text, "extracted")
+    rows = [sampler_row(Path(kept) / "spec" / "sampler_clocked" / corner, corner) for corner in asked]
+    write_record(RECORDS / "sampler.csv", SAMPLER_HEADER, rows)
+    print(f"record.py: {len(rows)} corners recorded in doc/records/sampler.csv")
+    if failed := [row[0] for row in rows if row[2] != "ok"]:
+        raise RecordError(f"no figures at {', '.join(failed)}")
+
+
+# ------------------------------------------------------------------------------
 # Core layout
 # ------------------------------------------------------------------------------
 
@@ -1134,16 +1200,16 @@ def layout(gds_path):
 if __name__ == "__main__":
     commands = {"sweep": sweep, "layout": layout, "model": model, "linearity": linearity, "crossed": crossed,
                 "phase-ends": phase_ends, "phase-grid": phase_grid, "supply": supply, "blocker": blocker,
-                "board": board}
+                "board": board, "sampler": sampler}
     arguments = {"sweep": (3, 4), "layout": (3,), "model": (4,), "linearity": (4,), "crossed": (5,),
                  "phase-ends": (4,), "phase-grid": (3,), "supply": (5,), "blocker": (5,),
-                 "board": (5,)}
+                 "board": (5,), "sampler": (4,)}
     if len(sys.argv) < 2 or sys.argv[1] not in commands or len(sys.argv) not in arguments[sys.argv[1]]:
         fail("usage: record.py sweep KEPT_FOLDER [\"GR POINTS\"] | layout GDS"
              " | model RUN_FOLDER CORNER | linearity RUN_FOLDER CORNER"
              " | crossed KEPT_FOLDER \"CORNERS\" \"BENCHES\" | phase-ends KEPT_FOLDER COUNT | phase-grid KEPT_FOLDER"
              " | supply KEPT_FOLDER \"CORNERS\" VIEW | blocker KEPT_FOLDER \"CORNERS\" VIEW"
-             " | board KEPT_FOLDER \"CORNERS\" \"C_BOARD PF\"")
+             " | board KEPT_FOLDER \"CORNERS\" \"C_BOARD PF\" | sampler KEPT_FOLDER \"CORNERS\"")
     PLOTS.mkdir(exist_ok=True)
     try:
         commands[sys.argv[1]](*sys.argv[2:])
