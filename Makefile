@@ -49,7 +49,7 @@ mc: $(LAYOUTS)
 # Magic writes the generator cells into its working folder, so it runs in
 # build/gds. It exits 0 even when the script stops on a Tcl error, so the old
 # GDS is removed first and the log is searched for the error.
-$(GDS): layout/core.tcl
+$(GDS): layout/core.tcl layout/primitives.tcl
 	@mkdir -p build/gds
 	@rm -f $(GDS)
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \

@@ -65,6 +65,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Stack from a narrow contact on li up to a metal5 landing of full width
+proc landing {x y} {
+    stack $x $y li metal4 0.17 1.6
+    stack $x $y metal4 metal5 1.3 1.3
+}
+
 # Leaf port: painted, labelled and recorded in the leaf's pin dict
 proc terminal {var name layer x1 y1 x2 y2} {
     upvar $var pins
