@@ -22,8 +22,8 @@ vin   ain   0     dc 0 ac 1
 xain  ain   ax1 vdd 0           lna_in
 xainv ax1 axp axn vdd 0         lna_inv
 xaout axp axn aoutp aoutn vdd 0 lna_out
-xasp  aoutp ck ckb vdd 0 sampler
-xasn  aoutn ck ckb vdd 0 sampler
+xasp  aoutp ck 0 sampler
+xasn  aoutn ck 0 sampler
 
 * bank alone
 vbk   bin   0     dc 0 ac 1

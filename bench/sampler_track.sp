@@ -17,11 +17,10 @@ rsn   in    outn  50
 set num_threads=1
 
 * H over OUT leaves out the source, so the pole is the switch's on
-* resistance into the hold capacitance. It is found with OUT at a quarter,
-* half and three quarters of the supply, where the N device, both and the
-* P device carry the current.
+* resistance into the hold capacitance. It is found with OUT at a quarter and
+* at half of the supply, the outputs' common mode lying near half.
 let least = 1e30
-foreach level 0.25 0.5 0.75
+foreach level 0.25 0.5
   alterparam level = $level
   reset
   ac dec 100 100e6 100e9

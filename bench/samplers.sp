@@ -1,14 +1,14 @@
 * ==============================================================================
 * samplers.sp   sampler loads on OUTP and OUTN with their clock drivers
 * ==============================================================================
-* The drivers' input ck_in is pulled low, so CK stays high and CKB low
-* (track) unless a deck drives ck_in with a clock.
+* The drivers' input ck_in is pulled low, so CK stays high (track) unless a
+* deck drives ck_in with a clock.
 
-xsp   outp  ck    ckb   vdd   0     sampler
-xsn   outn  ck    ckb   vdd   0     sampler
-xclock ck_in ck    ckb   vdd   0     clock_drivers
+xsp   outp  ck    0     sampler
+xsn   outn  ck    0     sampler
+xclock ck_in ck    vdd   0     clock_drivers
 
-.subckt clock_drivers CKIN CK CKB VDD VSS
+.subckt clock_drivers CKIN CK VDD VSS
 rpull CKIN  VSS   10k
 
 * CK through three inverters
@@ -24,20 +24,5 @@ xn3n  CK    ck2   VSS   VSS   sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9
 + ad={0.145*36*10/9} as={0.145*36*10/9} pd={10*4.29} ps={10*4.29}
 xn3p  CK    ck2   VDD   VDD   sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=18
 + ad={0.145*72*19/18} as={0.145*72*19/18} pd={19*4.29} ps={19*4.29}
-
-* CKB through two inverters and a pass gate, which stands in for the third
-* inverter's delay so that CKB rises as CK falls
-xp1n  ckb1  CKIN  VSS   VSS   sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad={0.145*8*3/2} as={0.145*8*3/2} pd={3*4.29} ps={3*4.29}
-xp1p  ckb1  CKIN  VDD   VDD   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
-+ ad={0.145*16*5/4} as={0.145*16*5/4} pd={5*4.29} ps={5*4.29}
-xpgn  ckb1  VDD   ckb2  VSS   sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad={0.145*8*3/2} as={0.145*8*3/2} pd={3*4.29} ps={3*4.29}
-xpgp  ckb1  VSS   ckb2  VDD   sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4
-+ ad={0.145*16*5/4} as={0.145*16*5/4} pd={5*4.29} ps={5*4.29}
-xp2n  CKB   ckb2  VSS   VSS   sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
-+ ad={0.145*20*6/5} as={0.145*20*6/5} pd={6*4.29} ps={6*4.29}
-xp2p  CKB   ckb2  VDD   VDD   sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10
-+ ad={0.145*40*11/10} as={0.145*40*11/10} pd={11*4.29} ps={11*4.29}
 
 .ends clock_drivers

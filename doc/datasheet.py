@@ -27,6 +27,7 @@ DOC     = Path(__file__).resolve().parent
 ROOT    = DOC.parent
 CONFIG  = "signoff/krabalunfront.toml"
 CORE    = "signoff/krabalunfront_core.toml"
+SAMPLER = "signoff/sampler.toml"
 PENDING = ROOT / "signoff" / "pending"
 GDS     = ROOT / "build" / "gds" / "krabalunfront.gds"
 
@@ -457,6 +458,56 @@ def phase_grid_columns():
     return {"corner": text_field, "view": view, "seeds": seeds, "least_deg": number, "greatest_deg": number}
 
 
+def status_field(text, where):
+    """The status of a record line, which must be ok for the line to be shown."""
+    if text != "ok":
+        raise DatasheetError(f"{where}: the run failed ({text}); make its record again before the datasheet")
+    return text
+
+
+def extracted_field(text, where):
+    if text != "extracted":
+        raise DatasheetError(f"{where}: view '{text}' is not extracted")
+    return text
+
+
+def board_columns():
+    return {"corner": text_field, "view": extracted_field, "status": status_field, "trim": number,
+            "c_board_pf": number, "coverage_db": number, "lowest_peak_mhz": number, "highest_peak_mhz": number}
+
+
+def sampler_columns():
+    return {"corner": text_field, "view": extracted_field, "status": status_field, "track_gain_db": number,
+            "clocked_gain_db": number, "out_cm_v": number, "rout_ohm": number, "rout_403_ohm": number}
+
+
+def supply_columns():
+    return {"corner": text_field, "view": extracted_field, "status": status_field, "f_mhz": number,
+            "dm_gain_db": number, "cm_gain_db": number, "signal_gain_db": number, "dm_rejection_db": number,
+            "cm_rejection_db": number}
+
+
+def blocker_columns():
+    return {"corner": text_field, "view": extracted_field, "status": status_field, "blocker_dbm": number,
+            "tone_gain_db": number, "desense_db": number, "vmax_v": number, "vmax_device": text_field}
+
+
+def blocker_summary_columns():
+    def optional_number(text, where):
+        return None if text == "" else number(text, where)
+    return {"corner": text_field, "view": extracted_field, "status": text_field, "desense_1db_dbm": number,
+            "overstress_dbm": optional_number, "blocker_rejection_db": number}
+
+
+def check_corners(records, corners, path, each=None):
+    """Every corner of the sign-off, or the ones given, must have lines in a record, and no other corner."""
+    found = {record["corner"] for record in records}
+    expected = set(corners if each is None else each)
+    if found != expected:
+        raise DatasheetError(f"{path} holds the corners {', '.join(sorted(found))}, not {', '.join(sorted(expected))}")
+    return records
+
+
 def iip3_dbm(pin_dbm, fund_dbm, im3_dbm):
     """Input-referred intercept from one point of the slope-1 and slope-3 lines."""
     return pin_dbm + (fund_dbm - im3_dbm) / 2
@@ -513,6 +564,10 @@ class Results:
         self.run_date = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime((spec / "values.csv").stat().st_mtime))
         self.core_date = time.strftime("%Y-%m-%d %H:%M UTC",
                                        time.gmtime((self.signoff / "krabalunfront_core" / "report.json").stat().st_mtime))
+        self.sampler_report = read_report(self.signoff / "sampler" / "report.json", SAMPLER)
+        check_inputs(self.sampler_report, SAMPLER)
+        self.sampler_date = time.strftime("%Y-%m-%d %H:%M UTC",
+                                          time.gmtime((self.signoff / "sampler" / "report.json").stat().st_mtime))
 
         # Bench outputs at every corner
         self.gain = {corner: [two_columns(spec / "ac" / corner / f"gain_code{code}") for code in CODES]
@@ -550,6 +605,20 @@ class Results:
             if any(record["worst"] is None and not record["status"].startswith("not measured")
                    for record in self.crossed):
                 raise DatasheetError(f"{records / 'crossed.csv'} has a row without a value that is not 'not measured'")
+        self.board = check_corners(read_record(existing(records / "board.csv", "written by `make board`"),
+                                               board_columns()), self.corners, records / "board.csv")
+        self.sampler = check_corners(read_record(existing(records / "sampler.csv", "written by `make sampler`"),
+                                                 sampler_columns()), self.corners, records / "sampler.csv")
+        self.supply = check_corners(read_record(existing(records / "supply.csv", "written by `make supply`"),
+                                                supply_columns()), self.corners, records / "supply.csv")
+        self.blocker = read_record(existing(records / "blocker.csv", "written by `make blocker`"), blocker_columns())
+        self.blocker_summary = read_record(existing(records / "blocker_summary.csv", "written by `make blocker`"),
+                                           blocker_summary_columns())
+        check_corners(self.blocker, self.corners, records / "blocker.csv",
+                      [record["corner"] for record in self.blocker_summary])
+        self.trim_out = {corner: one_in_log(spec / "cap" / corner / "run.log", "c_trim_pf") for corner in self.corners}
+        self.rbank_board = {corner: one_in_log(spec / "cap" / corner / "run.log", "rbank_board_kohm")
+                            for corner in self.corners}
         self.pending = read_pending(PENDING)
 
     def optional(self, path, columns, allow_missing):
@@ -1037,16 +1106,24 @@ def plot_core_layout(results):
     return "plots/core_layout.png"
 
 
-def core_checks(results):
+def checks_table(report):
     lines = []
     for name in ("drc", "lvs", "pex", "spec"):
-        check = results.core_report["checks"].get(name)
+        check = report["checks"].get(name)
         if check is None:
-            raise DatasheetError(f"the core's report.json has no {name} check")
+            raise DatasheetError(f"the report.json of {report['name']} has no {name} check")
         items = "; ".join(f"{item['name']}: {item['text']}" for item in check["items"]) or "no item"
         notes = "; ".join(check["notes"]) or ""
         lines.append([name, check["status"], items.replace("|", "/"), notes.replace("|", "/")])
     return table(["check", "status", "result", "notes"], lines)
+
+
+def core_checks(results):
+    return checks_table(results.core_report)
+
+
+def sampler_checks(results):
+    return checks_table(results.sampler_report)
 
 
 def faults(results):
@@ -1103,6 +1180,96 @@ def idd_corner(results, pick):
     return pick(results.corners, key=results.idd.get)
 
 
+def trim_out_range(results):
+    return f"{min(results.trim_out.values()):.2f} to {max(results.trim_out.values()):.2f}"
+
+
+def board_worst(results, trim, c_board):
+    lines = [record for record in results.board if record["trim"] == trim and record["c_board_pf"] == c_board]
+    if len(lines) != len(results.corners):
+        raise DatasheetError(f"doc/records/board.csv holds {len(lines)} lines for TRIM {trim:g} and {c_board:g} pF, "
+                             f"not one a corner")
+    return max(lines, key=lambda record: record["coverage_db"])
+
+
+def board_table(results):
+    boards = sorted({record["c_board_pf"] for record in results.board})
+    rows = []
+    for c_board in boards:
+        cells = []
+        for trim in (1, 0):
+            worst_line = board_worst(results, trim, c_board)
+            cells.append(f"{worst_line['coverage_db']:.2f} ({worst_line['corner']})")
+        rows.append([f"{c_board:g}"] + cells)
+    return table(["board beyond the pad (pF)", "TRIM high, worst coverage (dB)", "TRIM low, worst coverage (dB)"],
+                 rows)
+
+
+def board_range(results, trim):
+    """The board capacitances, as a range in pF, at which coverage holds at every corner."""
+    limit = find_row(results, "coverage").maximum
+    held = [c_board for c_board in sorted({record["c_board_pf"] for record in results.board})
+            if board_worst(results, trim, c_board)["coverage_db"] <= limit]
+    if not held:
+        raise DatasheetError(f"no board capacitance holds coverage with TRIM {trim}")
+    return f"{min(held):g} to {max(held):g}"
+
+
+def sampler_table(results):
+    by_corner = {record["corner"]: record for record in results.sampler}
+    lines = [("output common mode (V)", "out_cm_v", "{:.3f}"), ("output resistance at 1 MHz (Ohm)", "rout_ohm", "{:.0f}"),
+             ("output resistance at 403.5 MHz (Ohm)", "rout_403_ohm", "{:.0f}"),
+             ("gain to the hold capacitors, track (dB)", "track_gain_db", "{:.2f}"),
+             ("gain to the hold capacitors, clocked (dB)", "clocked_gain_db", "{:.2f}")]
+    return table([""] + results.corners,
+                 [[name] + [form.format(by_corner[corner][key]) for corner in results.corners]
+                  for name, key, form in lines])
+
+
+def sampler_least(results):
+    least = min(results.sampler, key=lambda record: record["clocked_gain_db"])
+    return f"{least['clocked_gain_db']:.1f} dB at {least['corner']}"
+
+
+def supply_table(results):
+    rows = []
+    for corner in results.corners:
+        lines = {record["f_mhz"]: record for record in results.supply if record["corner"] == corner}
+        least = min(lines.values(), key=lambda record: record["dm_rejection_db"])
+        rows.append([corner, f"{lines[403.5]['signal_gain_db']:.2f}"]
+                    + [f"{lines[frequency]['dm_gain_db']:.2f}" for frequency in (1.0, 100.0, 403.5)]
+                    + [f"{max(record['cm_gain_db'] for record in lines.values()):.2f}",
+                       f"{least['dm_rejection_db']:.2f} at {least['f_mhz']:g} MHz"])
+    return table(["corner", "signal gain (dB)", "supply to OUTP - OUTN at 1 MHz (dB)", "at 100 MHz (dB)",
+                  "at 403.5 MHz (dB)", "supply to common mode, largest (dB)", "least rejection (dB)"], rows)
+
+
+def supply_least(results):
+    least = min(results.supply, key=lambda record: record["dm_rejection_db"])
+    return f"{least['dm_rejection_db']:.1f} dB ({least['corner']}, {least['f_mhz']:g} MHz)"
+
+
+def blocker_table(results):
+    rows = []
+    for summary in results.blocker_summary:
+        lines = [record for record in results.blocker if record["corner"] == summary["corner"]]
+        top = max(lines, key=lambda record: record["blocker_dbm"])
+        rows.append([summary["corner"], f"{summary['desense_1db_dbm']:.1f}", f"{top['blocker_dbm']:g}",
+                     f"{top['vmax_v']:.3f}", top["vmax_device"], summary["status"]])
+    return table(["corner", "1 dB desensitisation (dBm)", "highest level run (dBm)",
+                  "largest voltage on a bank device there (V)", "device and terminals", "1.98 V check"], rows)
+
+
+def largest_input(results):
+    return f"{min(summary['desense_1db_dbm'] for summary in results.blocker_summary):.0f}"
+
+
+def blocker_margin(results):
+    """How far the largest voltage on a bank device rises above the supply, in mV, over every level run."""
+    vdd = {name: details["vdd"] for name, details in results.corner_details.items()}
+    return f"{max((record['vmax_v'] - vdd[record['corner']]) * 1000 for record in results.blocker):.0f}"
+
+
 def needing(record, filler):
     """The filler, giving None while the optional record is not built."""
     return lambda results: None if getattr(results, record) is None else filler(results)
@@ -1155,11 +1322,28 @@ FILLERS = {
     "crossed_phase_corner": needing("crossed", lambda results: crossed_phase(results)["corner"]),
     "phase_grid":           needing("phase_grid", phase_grid),
     "coverage_worst":       coverage_worst,
+    "trim_out_tt":          lambda results: f"{results.trim_out['tt']:.2f}",
+    "trim_out_range":       trim_out_range,
+    "board_table":          board_table,
+    "board_range_high":     lambda results: board_range(results, 1),
+    "board_range_low":      lambda results: board_range(results, 0),
+    "coverage_limit":       lambda results: f"{find_row(results, 'coverage').maximum:g}",
+    "rbank_board_least":    lambda results: f"{min(results.rbank_board.values()):.0f}",
+    "sampler_table":        sampler_table,
+    "sampler_least":        sampler_least,
+    "supply_table":         supply_table,
+    "supply_least":         supply_least,
+    "blocker_table":        blocker_table,
+    "largest_input":        largest_input,
+    "blocker_margin":       blocker_margin,
     "core_width":           lambda results: f"{results.width:.1f}",
     "core_height":          lambda results: f"{results.height:.1f}",
     "core_area":            lambda results: f"{results.area:.0f}",
     "plot_core_layout":     plot_core_layout,
     "core_checks":          core_checks,
+    "sampler_date":         lambda results: results.sampler_date,
+    "sampler_verdict":      lambda results: results.sampler_report["verdict"],
+    "sampler_checks":       sampler_checks,
     "faults":               faults,
     "rows_met":             rows_met,
     "pending":              pending,

@@ -149,3 +149,50 @@ The first crossed run put every bench at corners that cross the locked ones with
 
 The review found the gate sound in every other case that it worked. At the corners of least overdrive the gate's weak device is carried by its complement, IIP3 at -40 dBm tones moves by at most 0.1 dB at 1.62 V (0.6 dB at tt, where it is highest), NF rises by at most 0.02 dB, peak gain falls by at most 0.25 dB, peaking stays at 0.30 dB, start-up stays at 0.88 us at ss and -20 C, the gate carries no DC current, and no gate device sees more than 1.08 V across its oxide at 1.98 V.
 
+
+5 Review of the signed-off first band in its surroundings
+=========================================================
+
+The signed-off core was then run by two further readings with no part in its design, in cases that its own benches never reached: a board at RFIN, the supply, the sampler clocked as a downconverter clocks it, a blocker, and the reference design's own figures. Each finding below names the fix and the run or row that now covers it. Figures are from the extracted core unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR19
+     - Capacitance at RFIN beyond the 0.15 pF pad, from a board and the pad's ESD, lowers every peak, and coverage reaches 3 dB with 0.18 pF at ss_hot. The reference design's own board added 0.25 pF (A 300-800 MHz tunable LC filter and linearized inverter balun LNA, section VI).
+     - a real board misses the coverage row
+     - A TRIM pin switches a trim unit of 0.20 pF (tt) out of the bank through its own 384 um nfet_01v8_lvt switch and driver. The switch is wide because its resistance lies in series with the unit at every code with no board, and the open switch nodes now sit at VDD/4, which keeps the off switches out of drain-induced leakage at hot corners; both are needed to hold the open bank's 80 kOhm (Design failures, section 24). A wider bank was tried and broke the locked coverage row with no board.
+     - row coverage_board at every corner, 0.2 pF with TRIM low; ``make board`` records coverage from 0 to 0.4 pF at both TRIM levels (datasheet, section 5.1).
+   * - DR20
+     - Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler kept 19.3 dB on its hold capacitor at tt and 3.2 dB at ss_hot, because OUTP and OUTN sit near VDD/2 and about 230 Ohm of output resistance cannot charge 0.5 pF in a 155 ps window.
+     - the IP's gain is lost in its real load
+     - The sampler's switch is a transmission gate (N 90 um, P 24 um) into the same 0.5 pF, drawn as a cell of its own with its own configuration. The clock driver's edges turned out to matter more than the switch: with the same driver the NMOS alone reads within 1.3 dB of the gate at every corner (Design failures, section 25).
+     - ``make sampler`` at every corner; ``signoff run signoff/sampler.toml`` (DRC, LVS, switch_bandwidth); the datasheet gives the output common mode, the output resistance and the clocked gain (section 5.2).
+   * - DR21
+     - The supply reaches the differential output with +1.8, +9.0 and +9.5 dB at 1, 100 and 403.5 MHz at tt, 17.2 dB below the signal gain, because lna_in's gate is held by the tank while its trip point follows VDD.
+     - no figure for a user who shares a supply
+     - Recorded, and the datasheet states that the LNA takes its own low-noise supply domain. No decoupling is drawn: against a bond wire of 1 nH a capacitor that the core could hold resonates near 1.6 GHz with little damping, and halving the ripple at 403.5 MHz would take about 300 pF.
+     - ``make supply`` at every corner (datasheet, section 5.3).
+   * - DR22
+     - A 433 MHz blocker at -24 dBm put 2.13 V across an open bank switch at ff_cold, because the open switch nodes sat at VDD.
+     - overstress under a blocker, undocumented
+     - The open switch nodes now sit at VDD/4 (DR19), so a blocker no longer lifts an open drain above the supply; the largest voltage on a bank device is the closed switch's gate to drain, within a few mV of the supply up to -10 dBm. The datasheet states the largest input as the 1 dB desensitisation level.
+     - ``make blocker`` at tt and ff_cold (datasheet, section 5.4).
+   * - DR23
+     - signoff printed every row of the front end "met on the schematic", because the sampler load had no layout.
+     - the sign-off's own label contradicts the specification's extracted rows
+     - The sampler is drawn and listed with its layout key in the front end's configuration.
+     - ``signoff run signoff/krabalunfront.toml`` prints every row of the front end as met, with no note of a schematic cell on its main benches; stab, loops and sweep_r drive leaf schematics by design.
+   * - DR24
+     - This table kept superseded figures (DR6 read 5.3 dB and met), and the datasheet's description and block values were typed as strings in its generator.
+     - documents that drift from the design
+     - The rows above give today's figures. The datasheet's hand-written text and design values are in doc/datasheet.in.md, and doc/datasheet.py fills in only the measured tables and plots at marked places, failing on a marker with no filler or a filler with no marker.
+     - reading of this file and of doc/datasheet.in.md; tests/test_datasheet.py (marker cases).
+
+Found sound in the same readings and not changed: every node at its trip point with every junction reverse-biased, start-up after slow supply ramps, every res_high_po noisy at the circuit temperature, the phase balance against the uncompensated balun, and H5 rejection above 42 dB.

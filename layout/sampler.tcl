@@ -41,45 +41,36 @@ proc sizes {path device} {
 }
 
 set netlist [file join $here .. netlist sampler.sp]
-set switch_n [sizes $netlist xsn]
-set switch_p [sizes $netlist xsp]
-set hold     [sizes $netlist xch]
+set switch [sizes $netlist xsn]
+set hold   [sizes $netlist xch]
 
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
-# The N switch stands on the VSS rail and the P switch hangs under the VDD
-# rail, in one column at the left, with the MIM to their right. OUT takes the
-# inner buses of both devices and leaves on the left through the channel
-# between them. H takes the outer buses, rises on metal3 near the devices'
-# right ends and crosses on metal4 to the top plate. The MIM's bottom plate
-# overlaps the VSS rail, which joins it on metal3.
-#
-# H is put on the strips at both ends of each device, which are the larger
-# junctions, because capacitance on OUT costs the front end gain while H's
-# sits beside 0.5 pF.
+# The switch stands on the VSS rail at the left, with the MIM to its right.
+# OUT takes the switch's upper bus and leaves on the left edge on metal3. H
+# takes the lower bus, which ends at both outer strips, the larger junctions,
+# because capacitance on OUT costs the front end gain while H's sits beside
+# 0.5 pF. H rises on metal3 near the device's right end and crosses on metal4
+# to the top plate. The MIM's bottom plate overlaps the VSS rail, which joins
+# it on metal3.
 
-proc draw_sampler {nsize psize hold} {
+proc draw_sampler {size hold} {
     load sampler -force
     edit
 
     set rail   2.0
     set edge   2.6
-    set gap    2.2
-    set nbase  2.6
+    set base   2.6
 
-    # switches, rings tied by the caller so that each body has its own rail
-    dict with nsize {
-        set sn [mos nfet_01v8_lvt xsn $edge $nbase [expr {$w / $nf}] $l $nf {S D} 0]
+    # switch, its ring tied by the caller to the VSS rail
+    dict with size {
+        set sn [mos nfet_01v8_lvt xsn $edge $base [expr {$w / $nf}] $l $nf {S D} 0]
     }
-    set ntop [expr {[dict get $sn yt] + 0.265}]
-    dict with psize {
-        set sp [mos pfet_01v8_lvt xsp $edge [expr {$ntop + $gap}] [expr {$w / $nf}] $l $nf {D S} 0]
-    }
-    set height [expr {[dict get $sp yt] + 0.265 + 0.3 + $rail}]
+    set height [expr {[dict get $sn yt] + 0.265 + 0.6}]
 
     # MIM, bottom plate on the VSS rail
-    set xm [expr {max([dict get $sn xr], [dict get $sp xr]) + 3.0}]
+    set xm [expr {[dict get $sn xr] + 3.0}]
     dict with hold {
         device sky130_fd_pr__cap_mim_m3_1 xch $xm 0.3 w $w l $l
     }
@@ -90,53 +81,35 @@ proc draw_sampler {nsize psize hold} {
     set my1 [expr {$my1 / 200.0}]
     set my2 [expr {$my2 / 200.0}]
     set width [expr {$mx2 + 0.5}]
-    if {$my2 + 0.3 > $height - $rail} {
-        set height [expr {$my2 + 0.3 + $rail}]
-    }
+    set height [expr {max($height, $my2 + 0.3)}]
 
-    # supply rails
+    # supply rail, and the body ring to it on the ring's right side
     rect metal3 0 0 $width $rail
-    rect metal3 0 [expr {$height - $rail}] $width $height
-
-    # bodies: the N ring to VSS and the P ring to VDD, on their right sides
     set xr [dict get $sn xr]
     wire metal1 0.3 $xr [expr {[dict get $sn yb] + 0.3}] $xr 1.0
     stack $xr 1.0 metal1 metal3
-    set xr [dict get $sp xr]
-    wire metal1 0.3 $xr [expr {[dict get $sp yt] - 0.3}] $xr [expr {$height - 1.0}]
-    stack $xr [expr {$height - 1.0}] metal1 metal3
 
-    # OUT: inner buses joined on metal3 near their left ends, out through
-    # the channel to the left edge
+    # OUT: upper bus to the left edge on metal3
     lassign [dict get $sn D] x1 x2 y1 y2
+    set yo [expr {($y1 + $y2) / 2.0}]
     set xo [expr {$x1 + 0.6}]
-    set yon [expr {($y1 + $y2) / 2.0}]
-    lassign [dict get $sp D] x1 x2 y1 y2
-    set yop [expr {($y1 + $y2) / 2.0}]
-    stack $xo $yon metal2 metal3
-    stack $xo $yop metal2 metal3
-    wire metal3 0.42 $xo $yon $xo $yop
-    set ych [expr {($ntop + [dict get $sp yb] - 0.265) / 2.0}]
-    wire metal3 0.6 0 $ych $xo $ych
-    pin OUT metal3 0 [expr {$ych - 0.3}] 0.6 [expr {$ych + 0.3}]
+    stack $xo $yo metal2 metal3
+    wire metal3 0.6 0 $yo $xo $yo
+    pin OUT metal3 0 [expr {$yo - 0.3}] 0.6 [expr {$yo + 0.3}]
 
-    # H: outer buses joined on metal3 near their right ends, then on metal4
-    # to the MIM's top plate
+    # H: lower bus near its right end, up on metal3, across on metal4
     lassign [dict get $sn S] x1 x2 y1 y2
-    set xh [expr {min($x2, [lindex [dict get $sp S] 1]) - 0.6}]
+    set xh [expr {$x2 - 0.6}]
     set yhn [expr {($y1 + $y2) / 2.0}]
-    lassign [dict get $sp S] x1 x2 y1 y2
-    set yhp [expr {($y1 + $y2) / 2.0}]
-    stack $xh $yhn metal2 metal3
-    stack $xh $yhp metal2 metal3
-    wire metal3 0.42 $xh $yhn $xh $yhp
     set yh [expr {($my1 + $my2) / 2.0}]
+    stack $xh $yhn metal2 metal3
+    wire metal3 0.42 $xh $yhn $xh $yh
     stack $xh $yh metal3 metal4
     wire metal4 1.0 $xh $yh [expr {$mx1 + 2.0}] $yh
     setbox [expr {$mx1 + 1.0}] [expr {$yh - 0.2}] [expr {$mx1 + 1.4}] [expr {$yh + 0.2}]
     label H c metal4
 
-    # CK: both gate bars of the N switch meet in a riser left of its ring
+    # CK: both gate bars meet in a riser left of the ring
     set gt [dict get $sn G]
     set gb [dict get $sn GB]
     set gx [expr {[dict get $sn xl] - 0.55}]
@@ -148,16 +121,6 @@ proc draw_sampler {nsize psize hold} {
     wire metal3 0.6 0 $yck [expr {$gx + 0.14}] $yck
     pin CK metal3 0 [expr {$yck - 0.3}] 0.6 [expr {$yck + 0.3}]
 
-    # CKB: the P switch's top gate bar, out left of its ring
-    lassign [dict get $sp G] gx1 gx2 gy1 gy2
-    set gx [expr {[dict get $sp xl] - 0.55}]
-    rect metal2 $gx $gy1 $gx1 $gy2
-    set yckb [expr {($gy1 + $gy2) / 2.0}]
-    stack [expr {$gx + 0.14}] $yckb metal2 metal3
-    wire metal3 0.5 0 $yckb [expr {$gx + 0.14}] $yckb
-    pin CKB metal3 0 [expr {$yckb - 0.25}] 0.6 [expr {$yckb + 0.25}]
-
-    pin VDD metal3 0 [expr {$height - $rail}] $width $height
     pin VSS metal3 0 0 $width $rail
 }
 
@@ -165,6 +128,6 @@ proc draw_sampler {nsize psize hold} {
 # Build
 # ------------------------------------------------------------------------------
 
-draw_sampler $switch_n $switch_p $hold
+draw_sampler $switch $hold
 gds write sampler.gds
 quit -noprompt

@@ -5,8 +5,9 @@
 .subckt lna_inv X1 XP XN VDD VSS gr=1
 
 * R_f is one res_high_po segment of rf_sheet * (l + rf_dl) / rf_width + rf_head,
-* both heads included, and its body stays at rf_body_min or more in the g*R
-* sweep. layout/core.tcl draws it with the same values.
+* rf_head being the kit's end resistance at this width, and its body stays at
+* rf_body_min or more in the g*R sweep. layout/core.tcl draws it with the same
+* values.
 .param rf_sheet=325 rf_head=59 rf_width=5.73 rf_dl=0.247 rf_body_min=20
 
 * transconductor g2, 6 mS

@@ -24,7 +24,7 @@ RecordError = record.RecordError
 
 EXTRACTED = ("* The cells of bench sampler_clocked\n* krabalunfront, extracted by Magic\n"
              ".subckt krabalunfront RFIN CODE0 CODE1 OUTP OUTN VDD VSS\n.ends\n"
-             "* sampler, extracted by Magic\n.subckt sampler OUT CK CKB VDD VSS\n.ends\n")
+             "* sampler, extracted by Magic\n.subckt sampler OUT CK VSS\n.ends\n")
 LOG = ("code = 1\nac_gain_db = 26.2\ntrack_gain_db = 26.253\nout_cm_v = 0.91796\n"
        "rout_ohm = 232.11\nrout_403_ohm = 231.81\ntedge               =  2.030000e-08\n"
        "clocked_gain_db = 21.068\n")
@@ -72,7 +72,7 @@ def test_view_names_each_cell_when_they_differ(tmp_path, records):
 
 def test_schematic_view(tmp_path, records):
     cells = ("* krabalunfront\n.subckt krabalunfront RFIN CODE0 CODE1 TRIM OUTP OUTN VDD VSS\n.ends\n"
-             "* sampler\n.subckt sampler OUT CK CKB VDD VSS\n.ends\n")
+             "* sampler\n.subckt sampler OUT CK VSS\n.ends\n")
     record.sampler(run(tmp_path, "tt", cells=cells), "tt")
     assert lines(records)[1].startswith("tt,schematic,ok,")
 

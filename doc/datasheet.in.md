@@ -6,7 +6,7 @@ Tunable LC pre-filter and inverter balun LNA, 320 to 480 MHz, SKY130, 1.8 V.
 
 ## 1 Description
 
-krabalunfront takes a single-ended antenna signal through an off-chip 100 nH coil (Q of 30) into an on-chip bank of MIM capacitors. The coil and the bank form a series LC low-pass tank, whose voltage peak gives passive pre-gain and whose roll-off rejects the third harmonic of the downconverter's LO. A 2-bit code moves the peak from {{peak_low_tt}} to {{peak_high_tt}} MHz in four steps (ac bench at tt, extracted). A chain of self-biased inverter stages then converts the tank voltage into a differential signal at OUTP and OUTN, which drive the 0.5 pF sampling capacitors of an RF-sampling downconverter.
+krabalunfront takes a single-ended antenna signal through an off-chip 100 nH coil (Q of 30) into an on-chip bank of MIM capacitors. The coil and the bank form a series LC low-pass tank, whose voltage peak gives passive pre-gain and whose roll-off rejects the third harmonic of the downconverter's LO. A 2-bit code moves the peak from {{peak_low_tt}} to {{peak_high_tt}} MHz in four steps (ac bench at tt, extracted), and a TRIM pin takes a trim unit out of the bank to make room for board capacitance at RFIN. A chain of self-biased inverter stages then converts the tank voltage into a differential signal at OUTP and OUTN, which drive the 0.5 pF sampling capacitors of an RF-sampling downconverter.
 
 Every gain stage is a transconductor inverter driving the input X of a load inverter of strength g. The load's feedback resistor R_f runs from its output O back to X. The load therefore presents a conductance g at X whatever R_f is, and the stage gain is -g_tc/g. With R_f = 2/g (g*R = 1 in the terms of A 300-800 MHz tunable LC filter and linearized inverter balun LNA for a low-noise harmonic-rejection RF-sampling receiver, section IV), O mirrors X, both inverters of the stage swing through the same trajectory and their third-order currents partly cancel.
 
@@ -18,6 +18,7 @@ The pins of the top cell krabalunfront are listed below.
 |--------------|-----------|----------------------------------------------------------------------------------|
 | RFIN         | in        | tank node, from the off-chip coil                                                |
 | CODE0, CODE1 | in        | tank code, CMOS levels, CODE0 switches one unit and CODE1 two                    |
+| TRIM         | in        | trim unit, CMOS level, high with no board capacitance at RFIN and low with a board (section 5.1) |
 | OUTP, OUTN   | out       | differential output, self-biased at the inverters' trip point, into the samplers |
 | VDD          | supply    | {{vdd_range}} V                                                                  |
 | VSS          | supply    | ground                                                                           |
@@ -28,17 +29,17 @@ The blocks and their design values are listed below. Every inverter uses nfet_01
 
 | block   | contents                                                                                                                                           | main values                                                                                                |
 |---------|----------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------|
-| bank    | fixed trim, a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, res_high_po pull-ups, two inverters per bit as gate drivers | unit 0.50 pF with its bottom plate on RFIN, trim 0.46 pF, switches 40 and 80 um, pull-ups 279 and 139 kOhm |
+| bank    | fixed trim, a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, a trim unit switched by TRIM, res_high_po pull-ups from a divider at VDD/4, two inverters per bit as gate drivers | unit 0.50 pF with its bottom plate on RFIN, fixed trim 0.10 pF, trim unit 0.34 pF, switches 40, 80 and 384 um, pull-ups 279, 139 and 139 kOhm, divider 56 and 19 kOhm (24 uA) |
 | lna_in  | Cc as four MIM units, Rb from X1 to the gate, 2g1 into g1                                                                                          | Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm                                                              |
 | lna_inv | g2 into g2, R_d with a transmission gate beside it, and C_bal as the gate capacitance of an lvt pair on XP                                         | g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.12 pF                                      |
 | lna_out | two matched halves, 2g3 into g3 each                                                                                                               | g3 4.3 mS, R_f 497 Ohm                                                                                     |
-| sampler | bench load, nfet_01v8_lvt in track and 0.5 pF MIM                                                                                                  | switch 60 um                                                                                               |
+| sampler | downconverter input, a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt into 0.5 pF MIM, drawn as a cell of its own | N 90 um, P 24 um, hold 0.5 pF |
 
-Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15 and 16). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
+Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15, 16 and 24). The trim unit's switch is wide because its resistance, on with no board, lies in series with the unit at every code, and the open switch nodes sit at VDD/4 so that the off switches stay out of drain-induced leakage at the hot corners (Design failures, section 24). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
 
 ## 4 Performance
 
-The figures below come from `signoff run signoff/krabalunfront.toml` of {{run_date}}, whose verdict is {{run_verdict}}, and from `signoff run signoff/krabalunfront_core.toml` of {{core_date}}, whose verdict is {{core_verdict}}. Every bench on the front end's configuration simulates the core extracted flat from its GDS (Magic, capacitance only) with the sampler loads as schematics, because the sampler is a bench load and never drawn. That view is called extracted below. The stab, loops and sweep_r benches drive the leaf schematics by design, and the cap bench takes rin and rbank_open from lna_in's chain and the bank alone as schematics. signoff prints every row of the front end as met on the schematic, because the extracted core enters only through the layout key of the parent, so the view column gives what each bench simulates.
+The figures below come from `signoff run signoff/krabalunfront.toml` of {{run_date}}, whose verdict is {{run_verdict}}, and from `signoff run signoff/krabalunfront_core.toml` of {{core_date}}, whose verdict is {{core_verdict}}. Every bench on the front end's configuration simulates the core extracted flat from its GDS (Magic, capacitance only), loaded by the samplers extracted from theirs. That view is called extracted below. The stab, loops and sweep_r benches drive the leaf schematics by design, and the cap bench takes rin and rbank_open from lna_in's chain and the bank alone as schematics. The view column gives what each bench simulates. Every bench at c_board = 0 holds TRIM high, and coverage_board holds it low.
 
 The corners are {{corners}}. Each cell gives the worst value at that corner. Where a row is printed once per code, the cell gives the range over the four codes, and the phase row gives the worst of its {{seeds}} mismatch seeds. A cell reads n/a where the row's configuration leaves the corner out.
 
@@ -138,7 +139,41 @@ The balun bench alone was also run by `make phase-grid` at every crossing of pro
 
 {{phase_grid}}
 
-## 5 Port to SKY130
+## 5 Application
+
+### 5.1 Board and ESD capacitance at RFIN
+
+Capacitance at RFIN beyond the 0.15 pF pad, from the board and the pad's ESD, lowers every peak. TRIM low switches a trim unit out of the bank, {{trim_out_tt}} pF at tt and {{trim_out_range}} pF over the corners (cap bench, extracted). TRIM is static and is set once for a board, high with no capacitance beyond the pad and low with a board. The worst coverage of 320 to 480 MHz over the corners of the sign-off is listed below against the capacitance beyond the pad, with the corner where it is worst (`make board`, ac bench, extracted).
+
+{{board_table}}
+
+With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner for {{board_range_high}} pF beyond the pad with TRIM high and for {{board_range_low}} pF with TRIM low. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic), so NF with a board rises by a few hundredths of a dB.
+
+### 5.2 Driving the sampler
+
+OUTP and OUTN are self-biased at the output inverters' trip point and drive the samplers directly, with no buffer. The output common mode and the output resistance seen by a sampler, and the gain from EMF to the hold capacitors in track and clocked, are listed below at every corner (`make sampler`, extracted core and samplers, code selected for 403.5 MHz, -60 dBm tone). Clocked, CK runs at 4 x 403.5 MHz with 25% duty from a 20 ps edge through a chain of three inverters, and the gain is read from the differential hold voltage at the instants where CK falls.
+
+{{sampler_table}}
+
+The clocked gain falls to {{sampler_least}}, because the 155 ps window is short against the output resistance into 0.5 pF and the clock edges take part of it. The clock driver's edge rate moves the clocked gain more than the switch does (Design failures, section 25), so a downconverter that clocks these samplers must give them edges at least as fast as the bench's driver. The locked rows hold the samplers in track.
+
+### 5.3 Supply rejection
+
+The supply reaches the output because lna_in's gate is held by the tank while its trip point follows VDD, and the pseudo-differential stages that follow treat X1's ripple as signal. The small-signal gain from the LNA's VDD pin to the differential and to the common-mode output is listed below with the signal gain at 403.5 MHz (`make supply`, extracted, code selected for 403.5 MHz). The least rejection is {{supply_least}}.
+
+{{supply_table}}
+
+The LNA must therefore take its own low-noise supply domain. No decoupling is drawn in the core. Against a bond wire of about 1 nH, an on-chip capacitor of the size that the core could hold (10 pF) resonates near 1.6 GHz with a Q near 50 at 0.2 Ohm, inside the band where the stages are shown stable, and halving the ripple at 403.5 MHz would take about 300 pF.
+
+### 5.4 Blockers and the largest input
+
+A 433 MHz blocker was run against a -60 dBm 403.5 MHz tone, both from the 50 Ohm source, at the code selected for 403.5 MHz, in steps of 2 dB from -40 to -10 dBm. The blocker level that desensitises the tone by 1 dB, and the largest voltage between two terminals of any device of the bank at the highest level, are listed below (`make blocker`, extracted).
+
+{{blocker_table}}
+
+The largest input that the IP accepts is {{largest_input}} dBm at 433 MHz, its 1 dB desensitisation level. The open switch nodes sit at VDD/4, so a blocker no longer lifts an open switch's drain above the supply, and the largest voltage on any device of the bank stays within {{blocker_margin}} mV of the supply up to -10 dBm. It is the closed switch's gate to drain. At ff_cold the supply itself is 1.98 V, so that pair reads above 1.98 V at every level.
+
+## 6 Port to SKY130
 
 The changes from the reference design (A 300-800 MHz tunable LC filter and linearized inverter balun LNA, 65 nm CMOS, sections III and IV) are listed below with their reasons.
 
@@ -148,21 +183,26 @@ The changes from the reference design (A 300-800 MHz tunable LC filter and linea
 | devices and P/N sizing | 65 nm inverters                        | lvt N and P at L = 0.35 um, P/N width 2                                                                           | Standard-Vt inverters at 1.62 V and -20 C run near threshold and lose most of their gm (Design failures, section 1). lvt devices hold it over the corners, and P/N 2 centres the trip point. |
 | feedback resistors     | R = 1/g, 2R for g                      | R_f = 2/(g - gds) per stage, res_high_po                                                                          | The load's own gds takes part of its current, so R = 2/g leaves O short of mirroring X (Design failures, section 6). |
 | phase balance          | suggested capacitor at the direct path | R_d and a transmission gate in parallel, into C_bal as the gate capacitance of an lvt pair on XP                  | Delays XP by the unit stage's pole. The gate's share of the conductance follows g2 where the resistor corner runs against the transistors', and C_bal follows the oxide of the lna_out inputs, not the MIM corner. The phase error stays within {{phase_worst}} deg over {{seeds}} seeds at every corner (sections 4.6 and 4.9). |
-| tank capacitors        | 0.5 and 1.2 pF, MOS switched           | 2-bit bank of equal MIM units with their bottom plates on RFIN, a trim, lvt switches, res_high_po pull-ups to VDD | Equal units keep the binary steps even, and coverage stays within {{coverage_worst}} dB at every corner. The bottom plates' parasitic adds to every code and the trim takes it back. The pull-ups reverse-bias the off switch. |
+| tank capacitors        | 0.5 and 1.2 pF, MOS switched           | 2-bit bank of equal MIM units with their bottom plates on RFIN, a trim and a trim unit switched by TRIM, lvt switches, res_high_po pull-ups to VDD/4 | Equal units keep the binary steps even, and coverage stays within {{coverage_worst}} dB at every corner. The bottom plates' parasitic adds to every code and the trim takes it back. The pull-ups reverse-bias the off switch at VDD/4, which keeps it out of drain-induced leakage and off the supply under a blocker. |
 
-## 6 Measurement
+## 7 Measurement
 
-Every bench is a plain ngspice deck in bench/ unless it is a command. The fixture holds a 50 Ohm source, the coil as 100 nH with 8.45 Ohm, a 0.15 pF pad, krabalunfront, and a sampler on each output with its clock held high by an inverter. The code for 403.5 MHz is the one with the highest .ac gain there, found by each deck. The noise bench holds the source at 290 K by `dtemp` from the circuit temperature, because ngspice 45 offsets a resistor's instance temperature by tnom in its noise. It also writes the NF curve over 300 to 500 MHz at the selected code, plotted in section 4.5. The two-tone window is 100 ns long and starts 200 ns after the tones, so that the Cc and Rb start-up tail lies below the floor bins. The IIP3 and NF arithmetic is in measure/ with pytest cases in tests/. The known-answer deck bench/nf_pad.sp checks the noise path at every corner.
+Every bench is a plain ngspice deck in bench/ unless it is a command. The fixture holds a 50 Ohm source, the coil as 100 nH with 8.45 Ohm, a 0.15 pF pad, board capacitance c_board (0 unless a bench sets it), krabalunfront with TRIM high unless a bench sets it low, and a sampler on each output, held in track by its clock drivers. The LNA's VDD pin is fed through a 0 V source, which the supply bench uses for ripple. The code for 403.5 MHz is the one with the highest .ac gain there, found by each deck. The noise bench holds the source at 290 K by `dtemp` from the circuit temperature, because ngspice 45 offsets a resistor's instance temperature by tnom in its noise. It also writes the NF curve over 300 to 500 MHz at the selected code, plotted in section 4.5. The two-tone window is 100 ns long and starts 200 ns after the tones, so that the Cc and Rb start-up tail lies below the floor bins. The IIP3 and NF arithmetic is in measure/ with pytest cases in tests/. The known-answer deck bench/nf_pad.sp checks the noise path at every corner.
 
-The benches added with the layout are listed below.
+The benches added with the layout and the application records are listed below.
 
 | bench           | what it prints |
 |-----------------|----------------|
 | codestep        | settling after the code is stepped 3 to 0 and 0 to 3 through the bank's drivers during a -60 dBm 403.5 MHz tone, until both switch nodes are within 1% of VDD and the output envelope within 0.5 dB |
 | loops (command) | loop gain and phase margin of Rb's loop and each R_f loop by Tian's two-injection method, with the probe inserted at run time into the leaf schematics that signoff passes (M. Tian and others, Striving for small-signal stability, IEEE Circuits and Devices Magazine, 2001) |
 | idle            | supply current of the extracted core alone after power-up, the row of the core's own configuration |
+| ac_board        | the ac bench with 0.2 pF of board capacitance at RFIN and TRIM low, for the row coverage_board |
+| sampler_clocked | gain from EMF to the hold capacitors in track and clocked at 4 x 403.5 MHz, output common mode and output resistance, for `make sampler` |
+| supply          | small-signal gain from the LNA's VDD pin to the differential and common-mode output at 1, 100 and 403.5 MHz, for `make supply` |
+| blocker         | a -60 dBm 403.5 MHz tone under a 433 MHz blocker stepped from -40 to -10 dBm, its desensitisation and the largest voltage on every device of the bank, for `make blocker` |
+| track           | the sampler alone in track, its switch bandwidth into the hold capacitor, the row of the sampler's own configuration |
 
-## 7 Layout
+## 8 Layout
 
 The core is drawn by one Magic Tcl script, layout/core.tcl, with the kit's device generators for every MOS, MIM and poly resistor. The leaves are cells of their own, named as their subcircuits and placed as instances named as in the parent netlist (xbank, xlna_in, xlna_inv, xlna_out), so that the extracted inner nets carry the schematic's names. They sit in a row in signal order on a common VSS rail of metal3, and their VDD rails rise to one bus over the row. The core measures {{core_width}} by {{core_height}} um ({{core_area}} um2, from the LVS check of the core's configuration). The picture below is rendered from the GDS by `make datasheet`.
 
@@ -172,7 +212,7 @@ The placement choices that the figures depend on are listed below.
 
 | block   | layout |
 |---------|--------|
-| bank    | the four MIMs in a 2 by 2 array, the switches beside the units' top-plate connections, the pull-ups as snakes over the array and between the bits, RFIN gathering the units' bottom plates and the trim's top plate on metal4 and leaving on the right edge |
+| bank    | the four MIMs in a 2 by 2 array, the switches beside the units' top-plate connections, the pull-ups as snakes over the array and between the bits, RFIN gathering the units' bottom plates and the trim's top plate on metal4 and leaving on the right edge; right of the array a column with the trim unit over the RFIN bus and its switch above it, then the trim unit's pull-up and the VDD/4 divider; the bias PB and the trim switch's gate on metal5 over the array |
 | lna_in  | Cc as a 2 by 2 array of 22.3 um units, RFIN entering on metal4, G taken off the array's edge at two short points, Rb as a snake over the transconductor |
 | lna_inv | R_d at the left edge, C_bal's N and P gate capacitors in a column beside it and the transmission gate in the next, the two inverters side by side in the same orientation, XP and XN leaving as a pair of tracks through the same channel |
 | lna_out | one row of N and one of P devices, common-centroid (load, transconductor for P, N, N, P, mirrored), each transconductor split in two halves of five fingers and each load in two of two fingers, a shorted dummy at each end, the nets on metal4 tracks between the rows |
@@ -182,11 +222,15 @@ The drawn core is signed off by its own configuration, signoff/krabalunfront_cor
 
 {{core_checks}}
 
-The front end's configuration gives krabalunfront its layout key, so every bench simulates the extracted core. Both configurations carry a planted fault, each a slip made where a designer could make it: C_bal's gate capacitors drawn and netlisted 1.5 um long for 0.5 um, which the phase row must catch, and XN's channel track in lna_inv set at XP's height, which LVS must catch. The last runs give the results below.
+The sampler is drawn as a cell of its own by layout/sampler.tcl, which reads its sizes from netlist/sampler.sp and shares its drawing primitives with the core's script (layout/primitives.tcl). It is signed off by signoff/sampler.toml, of kind analog, whose last run of {{sampler_date}} gives the verdict {{sampler_verdict}} with the checks below. Its row, switch_bandwidth, is the least -3 dB bandwidth of the hold capacitor's voltage over OUT in track, with OUT at a quarter, half and three quarters of the supply.
+
+{{sampler_checks}}
+
+The front end's configuration gives krabalunfront and the sampler their layout keys, so every bench simulates both extracted. Both configurations carry a planted fault, each a slip made where a designer could make it: C_bal's gate capacitors drawn and netlisted 1.5 um long for 0.5 um, which the phase row must catch, and XN's channel track in lna_inv set at XP's height, which LVS must catch. The last runs give the results below.
 
 {{faults}}
 
-## 8 Open items
+## 9 Open items
 
 signoff/pending holds no item, so all {{rows_met}} binding and project rows of both configurations are met and every part is built.
 

@@ -177,3 +177,9 @@ With 0.18 pF of board and ESD capacitance beyond the pad, coverage of 320 to 480
 The open bank's shunt was the binding figure, and a part of it was not the pull-ups. At 85 C and 1.62 V the off switches, whose drains sat at VDD, conducted by drain-induced leakage. A divider now biases every open switch node at VDD/4 (PB, 24 uA), which removes that leakage and settles a code step in ln 25 time constants where VDD took ln 100. With it the trim unit's 384 um switch (1.9 Ohm) leaves 81.3 kOhm at ss_hot_low and 88.8 to 94.6 kOhm at the other corners. Raising the divider's own resistance to lengthen the pull-up path was tried too, and gave nothing, because the pull-up snakes' capacitance grounds PB at 403.5 MHz.
 
 Fix: TRIM switches a 13 um trim unit (0.20 pF out at tt, 0.17 to 0.24 pF over the MIM corners) through the 384 um switch and its own driver, and the open switch nodes sit at VDD/4. The fixed trim was re-centred on the extracted core (9.0 to 6.9 um): code 0 1.069 pF and code 3 2.526 pF at tt. The code step now settles in 0.76 us and start-up in 0.68 us at ss_hot, against 0.94 and 0.88 us before, and NF at ss_hot reads 3.14 dB against 3.10 dB (all extracted). The sanity check in the codestep bench, that a switch node moved at all, now asks for an eighth of the supply, because an open node rises to VDD/4.
+
+## 25 The clocked sampler's gain is set by its clock edges
+
+Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler of the first band kept 3.2 dB of gain on its hold capacitor at ss_hot, against 23.7 dB in track. A transmission gate was drawn in its place (N 90 um, P 24 um, sized on the clocked bench with at most 0.5 dB of track gain given up at ss_hot). The runs while sizing it showed that the switch type was not the cause. With the same clock driver in the bench, the NMOS alone read 12.9 dB at ss_hot against the gate's 13.0 dB, and 13.5 dB against 12.3 dB at ss_cold (clocked bench, extracted core, scratch runs not kept). Doubling the driver's width took ss_hot from 8.4 to 13.4 dB. The 155 ps window is short against the output resistance into 0.5 pF (335 Ohm at ss_hot, 168 ps), and slow edges take a large part of it.
+
+Fix: the bench's clock driver is a chain of three inverters sized for the gate, and the datasheet states that the downconverter must drive the samplers with edges at least as fast. The gate is kept, because it holds the track gain and the locked rows, and the extracted two-tone IIP3 at tt rose from -6.2 to -4.4 dBm with it. The clocked gain stays a record (`make sampler`), since the specification holds the samplers in track.
