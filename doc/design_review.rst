@@ -5,7 +5,7 @@ krabalunfront plan review
 1 Scope
 =======
 
-The plan of krabalunfront was reviewed against the specification before design work, by readings that had no part in writing it and that worked concrete cases by hand. A second reading of the plan added the case R1. A further reading took the plan for the drawn core, together with the first circuit's netlists, benches and sign-off run, and gave DR10 to DR16. The phase balance was changed for corners that cross the locked ones, and a last reading of that change gave DR18 (section 4). Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it. Figures in section 2 are from ``signoff run signoff/krabalunfront.toml`` on the schematic of the first circuit, and those in section 3 from the same command with the core extracted, unless a row says otherwise. The current figures of every row are in the krabalunfront datasheet, section 4.
+The plan of krabalunfront was reviewed against the specification before design work, by readings that had no part in writing it and that worked concrete cases by hand. A second reading of the plan added the case R1. A further reading took the plan for the drawn core, together with the first circuit's netlists, benches and sign-off run, and gave DR10 to DR16. The phase balance was changed for corners that cross the locked ones, and a last reading of that change gave DR18 (section 4). Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it. The signed-off first band was then run in the surroundings that a user will give it, and two further readings gave DR19 to DR24 (section 5). The figures in the covering column of every section are today's, from ``signoff run signoff/krabalunfront.toml`` with the core and the samplers extracted, over the five corners of the sign-off, unless a row says otherwise. The figures of every row are in the krabalunfront datasheet, section 4.
 
 2 Findings
 ==========
@@ -25,17 +25,17 @@ The findings are listed below, most severe first.
      - 1.1 and 2.5 pF held at the MIM corners widen the top binary step until codes 1 and 0 cross about 3 dB below both peaks (coverage 3.05 to 3.19 dB).
      - blocks a binding row
      - 1.1 and 2.5 pF held at nominal MIM with equal units of 0.50 pF; code 0 is 1.08 pF and code 3 is 2.51 pF at tt.
-     - ac coverage_db at all four corners (1.98 to 2.09 dB); rows cap_code0 and cap_code3 at tt. The extracted check waits for the layout (pending: layout).
+     - ac coverage_db at every corner (1.87 to 2.15 dB); rows cap_code0 and cap_code3 at tt (1.069 and 2.526 pF).
    * - DR2
      - A pull-up sized to settle in 100 ns shunts RFIN with about 20 kOhm, and a PMOS pull-up's well diode conducts on large blockers.
      - blocks the NF row with a strong pull-up
-     - res_high_po pull-ups, never switched, scaled by branch capacitance (297 and 148 kOhm). The plan's 80 kOhm per branch gave 36 kOhm at RFIN, see Design failures, section 3.
-     - row rbank_open at every corner (89 to 110 kOhm); startup with both switch nodes counted (0.87 us at ss_hot); noise at ss_hot.
+     - res_high_po pull-ups, never switched, scaled by branch capacitance (279 and 139 kOhm), from a divider at VDD/4 since the TRIM branch (DR19). The plan's 80 kOhm per branch gave 36 kOhm at RFIN, see Design failures, sections 3 and 24.
+     - row rbank_open at every corner (81.3 to 94.6 kOhm); startup with every switch node counted (0.68 us at ss_hot); noise at ss_hot.
    * - DR3
      - The NF budget left out the unit stage and R_d, so NF reaches 2.7 to 3.5 dB at ss_hot.
      - risks the NF row
      - g2 at 6 mS, and g1 raised to 7.7 mS when ss_hot read 3.38 dB; the noise bench prints each block's share of F - 1.
-     - noise at every corner (3.08 dB at ss_hot, 1.85 dB at tt) with shares.
+     - noise at every corner (3.14 dB at ss_hot, 1.89 dB at tt) with shares.
    * - DR4
      - A source written as ``temp=290`` runs at 563 K and a true 3.86 dB reads 2.40 dB.
      - false pass of the NF row
@@ -45,27 +45,27 @@ The findings are listed below, most severe first.
      - The output pole of 4 mS into 0.65 pF falls to about 0.6 GHz at ss_hot; cutting g3 first takes the function row to 21.6 to 22.8 dB extracted.
      - risks the function and gain_peak rows
      - g3 kept at 4.3 mS; the current budget was met by the lvt inverters instead.
-     - func at ss_hot (24.1 dB) and ac at ss_hot (every peak at least 24.1 dB, above the 23.5 dB schematic target).
+     - func at ss_hot (23.4 dB) and ac at ss_hot (every peak at least 23.5 dB), both extracted.
    * - DR6
      - g*R = 1 cancels little where O does not truly mirror X, in the 2g into g stages.
      - risks the iip3_cancellation stretch row
      - R_f = 2/(g - gds) per stage from the measured operating point. The sweep scales every R_f together; separate stage-level sweeps are not run yet.
-     - sweep_r at tt (5.3 dB, stretch row met); make sweep-r records 0.5 to 1.5 in IIP3 against g*R, with the peak near 1.1.
+     - sweep_r at tt (4.21 dB, stretch row missed, Design failures, section 20); make sweep-r records 0.5 to 1.5 in IIP3 against g*R.
    * - DR7
      - gm*ro of 5 to 6 in place of 10 pulls each 2g into g stage toward 1.66 and code 3 near 22 dB at ss_hot.
      - risks the gain_peak row
      - L = 0.35 um lvt inverters, measured gm*ro of 16.5 in lna_in's load (.op at tt, schematic).
-     - .op of one unit inverter at four corners and of each stage at tt (Design failures, section 1); gain_peak at least 24.1 dB.
+     - .op of one unit inverter at four corners and of each stage at tt (Design failures, section 1); gain_peak at least 23.5 dB, extracted.
    * - DR8
      - R_d C_bal matched at tt leaves a one-sided residual of 1.9 to 2.9 deg at the ss corners.
      - risks the phase row under mismatch
      - C_bal of 0.13 pF puts the residual at -0.9 to +1.2 deg over the corners without mismatch (balun bench with ``--samples 0``, schematic).
-     - balun with 30 seeds at every corner (2.23 deg worst, ss_cold).
+     - balun with 30 seeds at every corner (2.36 deg worst, ss_cold).
    * - DR9
      - About 45 CPU-minutes of benches against a 30 minute CI aim.
      - risks the CI time budget
      - Transients save only the outputs; two-tone runs are one 100 ns window after a 150 ns lead-in; all corners and seeds run side by side.
-     - CI wall time printed by .ci/run: 64 s for the whole of .ci/run on 8 cores, in a fresh clone.
+     - CI wall time and CPU seconds printed by .ci/run for each configuration and the whole run (see the last CI run).
    * - R1
      - Only the leaves get layouts and configurations, so a core whose wiring swaps RFIN and X1, leaves a supply open or shorts XP to XN passes every check.
      - a dead core could sign off once drawn
@@ -90,7 +90,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - The extracted krabalunfront is a flat subcircuit with no parameters, while the fixture and the cap bench passed ``gr={gr}``, so every bench on the parent would stop on a parameter count.
      - CI failure on every extracted row
      - Every deck instantiates the parent without parameters. The g*R sweep sets the parent's default in its own spliced schematic deck and is recorded as schematic.
-     - every locked row on the extracted core at four corners; sweep_r at tt (5.09 dB, schematic).
+     - every locked row on the extracted core at five corners; sweep_r at tt (4.21 dB, schematic).
    * - DR11
      - With the core simulated from its GDS, a fault patched into a netlist alone changes nothing that is simulated, so the C_bal fault would be missed.
      - CI failure, a fault that cannot work
@@ -110,12 +110,12 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - Unit bottom plates on the switch nodes raise code 0 alone by about 16 fF and leave 14 fF of the 1.40 pF span for all wiring.
      - risk to the 1.1 and 2.5 pF of the tank
      - The units are turned so that their bottom plates are on RFIN, Cc's bottom plate stays on G, and the trim's on VSS. The trim was re-centred on the extracted core (17.1 to 15.0 um).
-     - cap bench at tt, extracted: code 0 1.058 pF, code 3 2.527 pF, span 1.469 pF.
+     - cap bench at tt, extracted: code 0 1.069 pF, code 3 2.526 pF, span 1.457 pF, after the trim was re-centred for the TRIM branch (Design failures, section 24).
    * - DR15
      - Nothing showed the output settling, or the switch nodes recovering, when the code changes during reception.
      - no evidence for a mode change
      - The codestep bench steps the code 3 to 0 and 0 to 3 through the bank's drivers during a -60 dBm tone and prints the time until the switch nodes are within 1% of VDD and the output envelope within 0.5 dB.
-     - row codestep at every corner: 0.94 us at ss_hot, extracted, limit 1 us.
+     - row codestep at every corner: 0.76 us at ss_hot, extracted, limit 1 us.
    * - DR16
      - The supply current is 7.3 mA at tt but 12.6 mA at ff_cold and 2.9 mA at ss_cold, because self-biased inverters follow the process, and no document showed the spread.
      - a user's surprise, no row
@@ -125,7 +125,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
 4 Review of the phase balance over crossed corners
 ===================================================
 
-The first crossed run put every bench at corners that cross the locked ones within the specification's ranges, and the phase row failed there (DR17). The change made for it, a transmission gate beside R_d, was then reviewed by one further reading with no part in it, which worked on the schematic over 135 corners (process tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, -20, 27 and 85 C, R and C nominal, high or low) with 30 to 200 mismatch seeds. It gave DR18. The gate capacitor that fixes DR18 has had no reading of its own, and the grid and seeded runs named below cover it.
+The first crossed run put every bench at corners that cross the locked ones within the specification's ranges, and the phase row failed there (DR17). The change made for it, a transmission gate beside R_d, was then reviewed by one further reading with no part in it, which worked on the schematic over 135 corners (process tt, ss, ff, sf and fs, 1.62, 1.8 and 1.98 V, -20, 27 and 85 C, R and C nominal, high or low) with 30 to 200 mismatch seeds. It gave DR18. The gate capacitor that fixes DR18 has had no reading of its own, and the grid and seeded runs named below cover it. The grid, seeded and crossed runs named in this section were made on the core before the TRIM branch and the drawn sampler, and were not run again on today's core; the rows phase and phase_crossed cover today's core at the five corners of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +172,7 @@ The signed-off core was then run by two further readings with no part in its des
    * - DR20
      - Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler kept 19.3 dB on its hold capacitor at tt and 3.2 dB at ss_hot, because OUTP and OUTN sit near VDD/2 and about 230 Ohm of output resistance cannot charge 0.5 pF in a 155 ps window.
      - the IP's gain is lost in its real load
-     - The sampler's switch is a transmission gate (N 90 um, P 24 um) into the same 0.5 pF, drawn as a cell of its own with its own configuration. The clock driver's edges turned out to matter more than the switch: with the same driver the NMOS alone reads within 1.3 dB of the gate at every corner (Design failures, section 25).
+     - The clock driver's edges, not the switch, set the clocked gain. With a chain of three inverters ending in 36 and 72 um, the specification's NMOS switch (60 um) gives the clocked gain of the record; a transmission gate gave no more with the same driver and rotated the front end's IM3 away from the model's reach (Design failures, section 25). The sampler is drawn as a cell of its own with its own configuration.
      - ``make sampler`` at every corner; ``signoff run signoff/sampler.toml`` (DRC, LVS, switch_bandwidth); the datasheet gives the output common mode, the output resistance and the clocked gain (section 5.2).
    * - DR21
      - The supply reaches the differential output with +1.8, +9.0 and +9.5 dB at 1, 100 and 403.5 MHz at tt, 17.2 dB below the signal gain, because lna_in's gate is held by the tank while its trip point follows VDD.

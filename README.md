@@ -14,39 +14,40 @@ The circuit is hand-written SPICE in netlist/, one block a file, and the core is
 
 ## Results at tt
 
-The figures below come from `signoff run signoff/krabalunfront.toml` on 2026-12-20, run on this revision before its CI run. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), with the sampler loads as schematics because the sampler is a bench load and never drawn. signoff therefore labels these rows "met on the schematic", while the netlist it simulates for krabalunfront is Magic's extraction (cells.spice of each run). The stability, loops and g*R sweep benches drive the leaf schematics by design.
+The figures below come from `signoff run signoff/krabalunfront.toml` on 2026-12-20, run on this revision before its CI run. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design.
 
 | figure | limit | tt | view |
 |---|---|---|---|
-| peak gain per code, EMF to differential output | at least 22 dB | 25.5 to 27.7 dB | extracted |
-| coverage of 320 to 480 MHz, distance below nearest peak | at most 3 dB | 2.13 dB | extracted |
-| NF at 403.5 MHz, code 1 | at most 3.5 dB (stretch 2 dB) | 1.87 dB | extracted |
-| IIP3, tones at 400 and 410 MHz of -40 dBm | at least -26 dBm | -6.2 dBm | extracted |
-| H3 rejection per code | at least 26 dB | 32.1 to 38.6 dB | extracted |
-| balun phase error at 480 MHz, 30 mismatch seeds | at most 5 deg | 0.46 deg | extracted |
-| supply current | at most 8 mA | 7.28 mA | extracted |
-| transient gain of a -60 dBm tone (function_tt) | at least 22 dB | 26.7 dB | extracted |
-| start-up settling | at most 1 us | 0.68 us | extracted |
-| settling after a code step (codestep) | at most 1 us | 0.74 us | extracted |
-| peaking of the active stages, 10 MHz to 3 GHz | at most 1 dB | 0.06 dB | schematic |
+| peak gain per code, EMF to differential output | at least 22 dB | 25.4 to 27.6 dB | extracted |
+| coverage of 320 to 480 MHz, distance below nearest peak | at most 3 dB | 2.06 dB | extracted |
+| the same with 0.2 pF of board at RFIN and TRIM low (coverage_board) | at most 3 dB | 2.02 dB | extracted |
+| NF at 403.5 MHz, code 1 | at most 3.5 dB (stretch 2 dB) | 1.89 dB | extracted |
+| IIP3, tones at 400 and 410 MHz of -40 dBm | at least -26 dBm | -7.3 dBm | extracted |
+| H3 rejection per code | at least 26 dB | 32.1 to 38.7 dB | extracted |
+| balun phase error at 480 MHz, 30 mismatch seeds | at most 5 deg | 0.30 deg | extracted |
+| supply current | at most 8 mA | 7.30 mA | extracted |
+| transient gain of a -60 dBm tone (function_tt) | at least 22 dB | 26.6 dB | extracted |
+| start-up settling | at most 1 us | 0.53 us | extracted |
+| settling after a code step (codestep) | at most 1 us | 0.60 us | extracted |
+| peaking of the active stages, 10 MHz to 3 GHz | at most 1 dB | 0.07 dB | schematic |
 | least loop phase margin (loops) | at least 45 deg | 86.0 deg | schematic |
-| IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 4.84 dB, missed | schematic |
+| IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 4.21 dB, missed | schematic |
 | model peak gain against the transistors | at most 1 dB | 0.03 dB | model against extracted |
-| model's own peak gain per code (model_gain) | at least 22 dB | 25.4 to 27.7 dB | model |
+| model's own peak gain per code (model_gain) | at least 22 dB | 25.4 to 27.6 dB | model |
 
-The same run covers ss_hot, ss_cold and ff_cold, and ss_hot_low (ss, 1.62 V, 85 C, low R and C), a corner that crosses the locked ones and where the phase row phase_crossed is held as well. Every binding row is met there with the core extracted. The stretch row iip3_cancellation misses its goal by 0.16 dB, the cost of the phase balance that holds over crossed corners (Design failures, sections 19 and 20). `make crossed` and `make phase-grid` record further corners in doc/crossed.md and doc/records/phase_grid.csv. The worst corner figures are in section 4 of the krabalunfront datasheet (doc/datasheet.md). The supply current follows the process, because every stage is a self-biased inverter. It is listed below for every corner (startup bench, extracted), although the specification bounds it at tt only.
+The same run covers ss_hot, ss_cold and ff_cold, and ss_hot_low (ss, 1.62 V, 85 C, low R and C), a corner that crosses the locked ones and where the phase row phase_crossed is held as well. Every binding row is met there with the core extracted; the lowest peak gain is 23.5 dB and the highest NF 3.14 dB, both at ss_hot. The stretch row iip3_cancellation misses its goal (Design failures, section 20). The worst corner figures are in section 4 of the krabalunfront datasheet (doc/datasheet.md), and section 5 gives the board range of TRIM, the interface to the sampler, the supply rejection and the largest input, each from its own record. `make crossed` and `make phase-grid` record further corners in doc/crossed.md and doc/records/phase_grid.csv; both were made on the core before the TRIM branch and the drawn sampler and were not run again. The supply current follows the process, because every stage is a self-biased inverter. It is listed below for every corner (startup bench, extracted), although the specification bounds it at tt only.
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|
-| supply current (mA) | 7.28 | 4.07 | 2.86 | 12.55 | 4.07 |
+| supply current (mA) | 7.30 | 4.09 | 2.88 | 12.58 | 4.09 |
 
 ## Layout
 
-The core is drawn by one Magic Tcl script, layout/core.tcl, from the kit's device generators. The four leaves sit in a row in signal order on a common VSS rail, 256 by 59 um, and the script writes build/gds/krabalunfront.gds. A second configuration, signoff/krabalunfront_core.toml, holds the drawn core with DRC in KLayout and Magic, LVS against krabalunfront and one row on the core alone. The picture below was rendered from the GDS by `make datasheet`.
+The core is drawn by one Magic Tcl script, layout/core.tcl, from the kit's device generators. The four leaves sit in a row in signal order on a common VSS rail, and the script writes build/gds/krabalunfront.gds. The bank carries the TRIM branch and the VDD/4 divider in a column right of its MIM array. A second configuration, signoff/krabalunfront_core.toml, holds the drawn core with DRC in KLayout and Magic, LVS against krabalunfront and one row on the core alone. The picture below was rendered from the GDS by `make datasheet`.
 
 ![core layout](doc/plots/core_layout.png)
 
-The sampler, a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt with 0.5 pF of cap_mim_m3_1, is drawn by layout/sampler.tcl as a cell of its own, 34 by 21 um, with the switches in a column beside the MIM. The script takes the devices' sizes from netlist/sampler.sp and sources layout/primitives.tcl, which holds the drawing primitives of layout/core.tcl. The front end's configuration lists the sampler with its layout key, so its benches load OUTP and OUTN with the extracted cell. A third configuration, signoff/sampler.toml, holds the cell with DRC, LVS and one row on the switch's bandwidth into its hold capacitor.
+The sampler, an nfet_01v8_lvt track switch with 0.5 pF of cap_mim_m3_1, is drawn by layout/sampler.tcl as a cell of its own, with the switch beside the MIM. The script takes the devices' sizes from netlist/sampler.sp and sources layout/primitives.tcl, which holds the drawing primitives of layout/core.tcl. The front end's configuration lists the sampler with its layout key, so its benches load OUTP and OUTN with the extracted cell. A third configuration, signoff/sampler.toml, holds the cell with DRC, LVS and one row on the switch's bandwidth into its hold capacitor.
 
 ## Use
 

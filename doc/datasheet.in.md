@@ -33,7 +33,7 @@ The blocks and their design values are listed below. Every inverter uses nfet_01
 | lna_in  | Cc as four MIM units, Rb from X1 to the gate, 2g1 into g1                                                                                          | Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm                                                              |
 | lna_inv | g2 into g2, R_d with a transmission gate beside it, and C_bal as the gate capacitance of an lvt pair on XP                                         | g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, C_bal 0.12 pF                                      |
 | lna_out | two matched halves, 2g3 into g3 each                                                                                                               | g3 4.3 mS, R_f 497 Ohm                                                                                     |
-| sampler | downconverter input, a transmission gate of nfet_01v8_lvt and pfet_01v8_lvt into 0.5 pF MIM, drawn as a cell of its own | N 90 um, P 24 um, hold 0.5 pF |
+| sampler | downconverter input, an nfet_01v8_lvt track switch into 0.5 pF MIM, drawn as a cell of its own | switch 60 um, hold 0.5 pF |
 
 Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15, 16 and 24). The trim unit's switch is wide because its resistance, on with no board, lies in series with the unit at every code, and the open switch nodes sit at VDD/4 so that the off switches stay out of drain-induced leakage at the hot corners (Design failures, section 24). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
 
@@ -129,6 +129,8 @@ The largest difference is {{model_largest}} dB, at code {{model_largest_code}} a
 
 ### 4.9 Crossed corners
 
+Both records of this section were made on the core before the TRIM branch and the drawn sampler were added, and were not run again on today's core. The rows held at the five corners of the sign-off, in the tables above, are today's.
+
 The locked corners pair slow transistors with high R and C and fast ones with low R and C. `make crossed` runs every bench but nf_pad and sweep_r once at {{crossed_count}} further corners that cross those pairings within the specification's ranges ({{crossed_corners}}), on the extracted core and with the phase row's seeds. Their definitions and every value are in the generated record doc/crossed.md. The worst value over those corners of every row held there is listed below, with the corners where it was missed or gave no value. ss_hot_low, where the phase balance once failed, is a corner of the front end's configuration and appears in the tables above.
 
 {{crossed}}
@@ -155,7 +157,7 @@ OUTP and OUTN are self-biased at the output inverters' trip point and drive the 
 
 {{sampler_table}}
 
-The clocked gain falls to {{sampler_least}}, because the 155 ps window is short against the output resistance into 0.5 pF and the clock edges take part of it. The clock driver's edge rate moves the clocked gain more than the switch does (Design failures, section 25), so a downconverter that clocks these samplers must give them edges at least as fast as the bench's driver. The locked rows hold the samplers in track.
+The clocked gain falls to {{sampler_least}}, because the 155 ps window is short against the output resistance into 0.5 pF and the clock edges take part of it. The clock driver's edge rate moves the clocked gain more than the switch does, and a transmission gate gave no more than the NMOS switch (Design failures, section 25). A downconverter that clocks these samplers must therefore give them edges at least as fast as the bench's driver, a chain of three inverters ending in 36 and 72 um. The locked rows hold the samplers in track.
 
 ### 5.3 Supply rejection
 
@@ -222,7 +224,7 @@ The drawn core is signed off by its own configuration, signoff/krabalunfront_cor
 
 {{core_checks}}
 
-The sampler is drawn as a cell of its own by layout/sampler.tcl, which reads its sizes from netlist/sampler.sp and shares its drawing primitives with the core's script (layout/primitives.tcl). It is signed off by signoff/sampler.toml, of kind analog, whose last run of {{sampler_date}} gives the verdict {{sampler_verdict}} with the checks below. Its row, switch_bandwidth, is the least -3 dB bandwidth of the hold capacitor's voltage over OUT in track, with OUT at a quarter, half and three quarters of the supply.
+The sampler is drawn as a cell of its own by layout/sampler.tcl, which reads its sizes from netlist/sampler.sp and shares its drawing primitives with the core's script (layout/primitives.tcl). It is signed off by signoff/sampler.toml, of kind analog, whose last run of {{sampler_date}} gives the verdict {{sampler_verdict}} with the checks below. Its row, switch_bandwidth, is the least -3 dB bandwidth of the hold capacitor's voltage over OUT in track, with OUT at a quarter and at half of the supply.
 
 {{sampler_checks}}
 
@@ -245,6 +247,8 @@ The stretch rows below are missed. They gate nothing, and signoff prints each as
 At the crossed corners of section 4.9, which CI does not run, the rows below are missed or gave no value. Each is listed with its cause in Design failures (doc/failures.md).
 
 {{crossed_missed}}
+
+The crossed-corner and phase-grid records of section 4.9 were made on the core before the TRIM branch and the drawn sampler, and were not run again on today's core.
 
 The records below are not built yet, so the paragraphs that draw on them are left out.
 

@@ -180,6 +180,8 @@ Fix: TRIM switches a 13 um trim unit (0.20 pF out at tt, 0.17 to 0.24 pF over th
 
 ## 25 The clocked sampler's gain is set by its clock edges
 
-Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler of the first band kept 3.2 dB of gain on its hold capacitor at ss_hot, against 23.7 dB in track. A transmission gate was drawn in its place (N 90 um, P 24 um, sized on the clocked bench with at most 0.5 dB of track gain given up at ss_hot). The runs while sizing it showed that the switch type was not the cause. With the same clock driver in the bench, the NMOS alone read 12.9 dB at ss_hot against the gate's 13.0 dB, and 13.5 dB against 12.3 dB at ss_cold (clocked bench, extracted core, scratch runs not kept). Doubling the driver's width took ss_hot from 8.4 to 13.4 dB. The 155 ps window is short against the output resistance into 0.5 pF (335 Ohm at ss_hot, 168 ps), and slow edges take a large part of it.
+Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler of the first band kept 3.2 dB of gain on its hold capacitor at ss_hot, against 23.7 dB in track. A transmission gate was drawn in its place (N 90 um, P 24 um, sized on the clocked bench with at most 0.5 dB of track gain given up at ss_hot). The runs while sizing it showed that the switch type was not the cause. With the same clock driver in the bench, the 60 um NMOS alone read 12.9 dB at ss_hot against the gate's 13.0 dB, and 13.5 dB against 12.3 dB at ss_cold (clocked bench, extracted core, runs not kept). Doubling the driver's width took ss_hot from 8.4 to 13.4 dB. The 155 ps window is short against the output resistance into 0.5 pF (335 Ohm at ss_hot, 168 ps), and slow edges take a large part of it.
 
-Fix: the bench's clock driver is a chain of three inverters sized for the gate, and the datasheet states that the downconverter must drive the samplers with edges at least as fast. The gate is kept, because it holds the track gain and the locked rows, and the extracted two-tone IIP3 at tt rose from -6.2 to -4.4 dBm with it. The clocked gain stays a record (`make sampler`), since the specification holds the samplers in track.
+The gate also moved the front end's distortion. The IM3 product of the two-tone runs turned to 87 deg from the fundamental at ss_hot (tones of -40 dBm, extracted), where the model's real cubic has no sign, and to 59 and 35 deg at ss_cold, where the fitted model missed the transistors' IIP3 by 0.60 dB at -35 dBm. The model bench therefore gave no value at two corners, and the locked model row failed in `signoff run`. With the NMOS switch the same runs read 55 and 45 deg at ss_hot and 48 and 28 deg at ss_cold, and the model agreed within 0.22 dB (schematic sampler, model bench).
+
+Fix: the sampler keeps the specification's 60 um NMOS switch, drawn as a cell of its own, and the bench's clock driver is a chain of three inverters ending in 36 and 72 um. The datasheet states that the downconverter must drive the samplers with edges at least as fast. The clocked gain stays a record (`make sampler`), since the specification holds the samplers in track.
