@@ -99,8 +99,8 @@ The findings on the plan for the drawn core are listed below, most severe first.
    * - DR12
      - IIP3 moves from -5.0 to -10.8 dBm between tones of -45 and -35 dBm, so a cubic-only model overstates linearity at high input.
      - false record in the datasheet
-     - The model carries a fifth-order term as well as the cubic, both fitted from two-tone runs of the extracted core at -45 and -35 dBm. The linearity record compares the model with transistor points at -45, -40 and -35 dBm and reads the intercept only from points whose IM3 slope is 3 within 0.3.
-     - model bench at every corner (IIP3 at both tone levels reproduced within 0.12 dB at tt, ss_hot and ff_cold); ``make model`` records at tt and ss_cold.
+     - The model carries a fifth-order term as well as the cubic, both fitted from two-tone runs of the extracted core at -40 and -35 dBm. The linearity record compares the model with transistor points at -45, -40 and -35 dBm and reads the intercept only from points whose IM3 slope is 3 within 0.3.
+     - model bench at every corner (IIP3 at both fit levels reproduced within 0.23 dB at every corner); ``make model`` records at tt and ss_cold.
    * - DR13
      - The stab bench shows only the chain's peaking, while each feedback loop lies inside a cell, where a probe would fail LVS or test a stale copy.
      - no evidence of each loop's stability
@@ -188,7 +188,7 @@ The signed-off core was then run by two further readings with no part in its des
      - signoff printed every row of the front end "met on the schematic", because the sampler load had no layout.
      - the sign-off's own label contradicts the specification's extracted rows
      - The sampler is drawn and listed with its layout key in the front end's configuration.
-     - ``signoff run signoff/krabalunfront.toml`` prints every row of the front end as met, with no note of a schematic cell on its main benches; stab, loops and sweep_r drive leaf schematics by design.
+     - ``signoff run signoff/krabalunfront.toml`` prints every row of the main benches (ac, ac_board, noise, twotone, balun, func, startup, codestep, model) as met, with no note of a schematic cell; stab, loops and sweep_r, and the cap bench's lna_in chain and bank alone (rows rin, rbank_open, cap_code0 and cap_code3), drive leaf schematics by design and are printed as met on the schematic.
    * - DR24
      - This table kept superseded figures (DR6 read 5.3 dB and met), and the datasheet's description and block values were typed as strings in its generator.
      - documents that drift from the design

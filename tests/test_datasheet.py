@@ -250,3 +250,58 @@ def test_missing_source_fails(tmp_path, capsys):
     assert datasheet.main(["--source", str(tmp_path / "datasheet.in.md"), "--output", str(tmp_path / "out.md")]) == 1
     assert "missing" in capsys.readouterr().err
     assert not (tmp_path / "out.md").exists()
+
+
+# ------------------------------------------------------------------------------
+# Application records
+# ------------------------------------------------------------------------------
+
+class Application:
+    """The parts of the results that the application fillers read."""
+
+    def __init__(self, board=(), blocker=(), summary=()):
+        self.corners = ["tt", "ss_hot"]
+        self.corner_details = {"tt": {"vdd": 1.8}, "ss_hot": {"vdd": 1.62}}
+        self.board = list(board)
+        self.blocker = list(blocker)
+        self.blocker_summary = list(summary)
+        self.rows = [datasheet.Row("coverage", "krabalunfront", "ac", "dB", None, 3, False, True, None, "", "")]
+
+
+def board_line(corner, trim, c_board, coverage):
+    return {"corner": corner, "trim": trim, "c_board_pf": c_board, "coverage_db": coverage}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_board_range_takes_the_worst_corner(order):
+    lines = [board_line("tt", 1, 0.0, 2.1), board_line("ss_hot", 1, 0.0, 2.2),
+             board_line("tt", 1, 0.1, 2.5), board_line("ss_hot", 1, 0.1, 3.2),
+             board_line("tt", 0, 0.0, 3.1), board_line("ss_hot", 0, 0.0, 2.9),
+             board_line("tt", 0, 0.1, 2.4), board_line("ss_hot", 0, 0.1, 2.6)]
+    results = Application(board=lines[::order])
+    assert datasheet.board_range(results, 1) == "0 to 0"
+    assert datasheet.board_range(results, 0) == "0.1 to 0.1"
+    assert "3.20 (ss_hot)" in datasheet.board_table(results)
+
+
+def test_board_with_a_corner_missing_fails():
+    results = Application(board=[board_line("tt", 1, 0.0, 2.1)])
+    with pytest.raises(DatasheetError, match="not one a corner"):
+        datasheet.board_range(results, 1)
+
+
+def test_board_range_where_nothing_holds_fails():
+    results = Application(board=[board_line("tt", 1, 0.0, 3.1), board_line("ss_hot", 1, 0.0, 3.3)])
+    with pytest.raises(DatasheetError, match="no board"):
+        datasheet.board_range(results, 1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_input_is_the_lowest_desensitisation(order):
+    summary = [{"corner": "tt", "desense_1db_dbm": -21.2}, {"corner": "ss_hot", "desense_1db_dbm": -23.6}]
+    assert datasheet.largest_input(Application(summary=summary[::order])) == "-24"
+
+
+def test_blocker_margin_is_taken_against_each_corner_supply():
+    lines = [{"corner": "tt", "vmax_v": 1.81}, {"corner": "ss_hot", "vmax_v": 1.65}]
+    assert datasheet.blocker_margin(Application(blocker=lines)) == "30"

@@ -81,67 +81,67 @@ The model points at 390 MHz are listed below with the IM3 slope to the next poin
 
 ## 3 Corner ss_cold
 
-The figures of this section come from `make model CORNER=ss_cold` of 2026-12-20 10:02 UTC. The transistor points are simulated on the extracted core, and the model's a3 = 25.484 /V^2 and a5 = -1758.7 /V^4 were fitted at code 1.
+The figures of this section come from `make model CORNER=ss_cold` of 2026-12-20 16:38 UTC. The transistor points are simulated on the extracted core, and the model's a3 = 24.665 /V^2 and a5 = -1779 /V^4 were fitted at code 1.
 
 The recorded product at 390 MHz and the tone at 400 MHz are compared with the model below. Powers are in dBm, differences in dB, and IIP3 is P_in + (P_fund - P_IM3)/2 at each point.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -14.24          | -14.18      | -67.48         | -64.88     | +2.60                  | -18.38          | -19.65      |
-| -40.0 | -9.15           | -9.03       | -51.62         | -50.82     | +0.80                  | -18.77          | -19.11      |
-| -35.0 | -3.89           | -3.73       | -40.32         | -39.71     | +0.61                  | -16.78          | -17.01      |
+| -45.0 | -14.48          | -14.42      | -67.87         | -65.59     | +2.28                  | -18.31          | -19.41      |
+| -40.0 | -9.40           | -9.28       | -52.44         | -51.56     | +0.89                  | -18.48          | -18.86      |
+| -35.0 | -4.17           | -4.00       | -41.29         | -40.58     | +0.71                  | -16.44          | -16.71      |
 
 The product at 420 MHz and the tone at 410 MHz are compared in the same way below.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -14.94          | -14.86      | -67.50         | -65.79     | +1.71                  | -18.72          | -19.53      |
-| -40.0 | -9.84           | -9.71       | -51.88         | -51.76     | +0.13                  | -18.98          | -18.97      |
-| -35.0 | -4.56           | -4.39       | -40.98         | -40.81     | +0.17                  | -16.79          | -16.79      |
+| -45.0 | -15.21          | -15.13      | -67.84         | -66.54     | +1.29                  | -18.69          | -19.29      |
+| -40.0 | -10.12          | -9.98       | -52.67         | -52.54     | +0.13                  | -18.73          | -18.72      |
+| -35.0 | -4.87           | -4.69       | -41.91         | -41.73     | +0.18                  | -16.48          | -16.48      |
 
 The IM3 slopes of the extracted core between its points are listed below. A single-point IIP3 of the transistors is an intercept only at points joined by a slope marked yes.
 
 | product | P_in (dBm) | slope (dB/dB) | 3 within 0.3 |
 |---------|------------|---------------|--------------|
-| 390 MHz | -45 to -40 | 3.17          | yes          |
-| 390 MHz | -40 to -35 | 2.26          | no           |
-| 420 MHz | -45 to -40 | 3.12          | yes          |
-| 420 MHz | -40 to -35 | 2.18          | no           |
+| 390 MHz | -45 to -40 | 3.09          | yes          |
+| 390 MHz | -40 to -35 | 2.23          | no           |
+| 420 MHz | -45 to -40 | 3.03          | yes          |
+| 420 MHz | -40 to -35 | 2.15          | no           |
 
 The model's intercept at 390 MHz and its compression point are listed below. Both are model figures.
 
 | figure                    | value      | read from                               |
 |---------------------------|------------|-----------------------------------------|
-| IIP3 from the slope-3 run | -19.58 dBm | -50 to -40 dBm, 11 points               |
-| input P1dB, single tone   | -23.91 dBm | extrapolated from the fitted polynomial |
+| IIP3 from the slope-3 run | -19.39 dBm | -50 to -41 dBm, 10 points               |
+| input P1dB, single tone   | -23.96 dBm | extrapolated from the fitted polynomial |
 
 The model points at 390 MHz are listed below with the IM3 slope to the next point. The points marked yes form the run that the intercept is read from, so the slope listed at its last point is the one that leads out of it.
 
 | P_in (dBm) | fund, model (dBm) | IM3, model (dBm) | slope to next (dB/dB) | in run |
 |------------|-------------------|------------------|-----------------------|--------|
-| -50.0      | -19.23            | -79.60           | 2.97                  | yes    |
-| -49.0      | -18.22            | -76.63           | 2.96                  | yes    |
-| -48.0      | -17.21            | -73.67           | 2.95                  | yes    |
-| -47.0      | -16.21            | -70.73           | 2.93                  | yes    |
-| -46.0      | -15.19            | -67.79           | 2.92                  | yes    |
-| -45.0      | -14.18            | -64.88           | 2.89                  | yes    |
-| -44.0      | -13.16            | -61.98           | 2.86                  | yes    |
-| -43.0      | -12.14            | -59.12           | 2.83                  | yes    |
-| -42.0      | -11.11            | -56.30           | 2.77                  | yes    |
-| -41.0      | -10.07            | -53.52           | 2.71                  | yes    |
-| -40.0      | -9.03             | -50.82           | 2.62                  | yes    |
-| -39.0      | -7.99             | -48.20           | 2.49                  |        |
-| -38.0      | -6.93             | -45.71           | 2.31                  |        |
-| -37.0      | -5.87             | -43.40           | 2.05                  |        |
-| -36.0      | -4.80             | -41.35           | 1.63                  |        |
-| -35.0      | -3.73             | -39.71           | 0.90                  |        |
-| -34.0      | -2.67             | -38.81           | -0.66                 |        |
-| -33.0      | -1.64             | -39.47           | -6.34                 |        |
-| -32.0      | -0.67             | -45.81           | 6.12                  |        |
-| -31.0      | 0.20              | -39.69           | 12.93                 |        |
-| -30.0      | 0.84              | -26.76           | 8.38                  |        |
-| -29.0      | 1.06              | -18.38           | 6.98                  |        |
-| -28.0      | 0.41              | -11.40           | 6.30                  |        |
-| -27.0      | -2.63             | -5.09            | 5.91                  |        |
-| -26.0      | -37.14            | 0.82             | 5.66                  |        |
-| -25.0      | 4.12              | 6.48             |                       |        |
+| -50.0      | -19.47            | -80.31           | 2.97                  | yes    |
+| -49.0      | -18.46            | -77.34           | 2.96                  | yes    |
+| -48.0      | -17.45            | -74.39           | 2.95                  | yes    |
+| -47.0      | -16.44            | -71.44           | 2.93                  | yes    |
+| -46.0      | -15.43            | -68.51           | 2.91                  | yes    |
+| -45.0      | -14.42            | -65.59           | 2.89                  | yes    |
+| -44.0      | -13.40            | -62.70           | 2.86                  | yes    |
+| -43.0      | -12.38            | -59.84           | 2.82                  | yes    |
+| -42.0      | -11.35            | -57.02           | 2.77                  | yes    |
+| -41.0      | -10.32            | -54.26           | 2.70                  | yes    |
+| -40.0      | -9.28             | -51.56           | 2.61                  |        |
+| -39.0      | -8.24             | -48.95           | 2.48                  |        |
+| -38.0      | -7.18             | -46.48           | 2.29                  |        |
+| -37.0      | -6.12             | -44.18           | 2.02                  |        |
+| -36.0      | -5.06             | -42.16           | 1.58                  |        |
+| -35.0      | -4.00             | -40.58           | 0.81                  |        |
+| -34.0      | -2.94             | -39.77           | -0.90                 |        |
+| -33.0      | -1.92             | -40.67           | -7.83                 |        |
+| -32.0      | -0.95             | -48.50           | 9.54                  |        |
+| -31.0      | -0.09             | -38.97           | 12.10                 |        |
+| -30.0      | 0.55              | -26.86           | 8.19                  |        |
+| -29.0      | 0.78              | -18.67           | 6.90                  |        |
+| -28.0      | 0.16              | -11.78           | 6.26                  |        |
+| -27.0      | -2.76             | -5.52            | 5.88                  |        |
+| -26.0      | -34.87            | 0.37             | 5.64                  |        |
+| -25.0      | 3.43              | 6.01             |                       |        |
