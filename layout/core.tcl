@@ -165,12 +165,8 @@ proc draw_bank {} {
     set sw0 [mos nfet_01v8_lvt xsw0 [expr {[dict get $sw1 xr] - 3.06}] 0.3 10 0.15 4 {S D}]
 
     foreach sw [list $sw0 $sw1] {
-        set gt [dict get $sw G]
         set gb [dict get $sw GB]
-        set gx [expr {[dict get $sw xl] - 0.55}]
-        rect metal2 $gx [lindex $gt 2] [lindex $gt 0] [lindex $gt 3]
-        rect metal2 $gx [lindex $gb 2] [lindex $gb 0] [lindex $gb 3]
-        rect metal2 $gx [lindex $gb 2] [expr {$gx + 0.28}] [lindex $gt 3]
+        set gx [gate_riser $sw]
         dict set riser [dict get $sw cx] $gx
         set net [expr {$sw eq $sw0 ? "G0" : "G1"}]
         probe inner $net metal2 $gx [lindex $gb 3] [expr {$gx + 0.28}] [expr {[lindex $gb 3] + 0.3}]
@@ -368,12 +364,8 @@ proc draw_bank {} {
     probe inner ST metal4 [expr {$tab_x - 1.2}] [expr {$unit_y + $unit}] [expr {$tab_x - 0.6}] [expr {$unit_y + $unit + 0.6}]
 
     # GT: both gate bars to a riser left of the ring, up to metal5
-    set gt [dict get $swt G]
     set gb [dict get $swt GB]
-    set gx [expr {[dict get $swt xl] - 0.55}]
-    rect metal2 $gx [lindex $gt 2] [lindex $gt 0] [lindex $gt 3]
-    rect metal2 $gx [lindex $gb 2] [lindex $gb 0] [lindex $gb 3]
-    rect metal2 $gx [lindex $gb 2] [expr {$gx + 0.28}] [lindex $gt 3]
+    set gx [gate_riser $swt]
     probe inner GT metal2 $gx [lindex $gb 3] [expr {$gx + 0.28}] [expr {[lindex $gb 3] + 0.3}]
     set gt_y 44.8
     set gsx [expr {$gx - 0.7}]

@@ -65,6 +65,18 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# Both gate bars of a wired MOS joined by a metal2 riser left of its ring.
+# Returns the riser's left edge.
+proc gate_riser {m} {
+    set gt [dict get $m G]
+    set gb [dict get $m GB]
+    set gx [expr {[dict get $m xl] - 0.55}]
+    rect metal2 $gx [lindex $gt 2] [lindex $gt 0] [lindex $gt 3]
+    rect metal2 $gx [lindex $gb 2] [lindex $gb 0] [lindex $gb 3]
+    rect metal2 $gx [lindex $gb 2] [expr {$gx + 0.28}] [lindex $gt 3]
+    return $gx
+}
+
 # Stack from a narrow contact on li up to a metal5 landing of full width
 proc landing {x y} {
     stack $x $y li metal4 0.17 1.6

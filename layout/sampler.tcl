@@ -110,12 +110,7 @@ proc draw_sampler {size hold} {
     label H c metal4
 
     # CK: both gate bars meet in a riser left of the ring
-    set gt [dict get $sn G]
-    set gb [dict get $sn GB]
-    set gx [expr {[dict get $sn xl] - 0.55}]
-    rect metal2 $gx [lindex $gt 2] [lindex $gt 0] [lindex $gt 3]
-    rect metal2 $gx [lindex $gb 2] [lindex $gb 0] [lindex $gb 3]
-    rect metal2 $gx [lindex $gb 2] [expr {$gx + 0.28}] [lindex $gt 3]
+    set gx [gate_riser $sn]
     set yck [dict get $sn cy]
     stack [expr {$gx + 0.14}] $yck metal2 metal3
     wire metal3 0.6 0 $yck [expr {$gx + 0.14}] $yck
