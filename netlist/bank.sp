@@ -16,9 +16,9 @@
 xct   RFIN VSS  sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9                $ 0.10 pF, centred with the trim unit in
 
 * trim unit, out with TRIM low for board capacitance
-xcut  ST   RFIN sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0              $ 0.34 pF, 0.22 pF out with the off switch
+xcut  ST   RFIN sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0              $ 0.34 pF, 0.20 pF out at tt with the off switch
 xswt  ST GT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.15 nf=32
-+ ad={0.145*384*33/32} as={0.145*384*33/32} pd={33*12.29} ps={33*12.29}  $ 1.9 Ohm, shunt over 1 MOhm at code 0
++ ad={0.145*384*33/32} as={0.145*384*33/32} pd={33*12.29} ps={33*12.29}  $ 1.9 Ohm, about 0.7 MOhm of shunt at 403.5 MHz
 xput  PB   ST VSS sky130_fd_pr__res_high_po w=0.35 l=142.3            $ 139 kOhm, 50 ns with the unit
 
 * branch 0, one unit
