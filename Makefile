@@ -49,21 +49,21 @@ mc: $(LAYOUTS)
 # Magic writes the generator cells into its working folder, so it runs in
 # build/gds. It exits 0 even when the script stops on a Tcl error, so the old
 # GDS is removed first and the log is searched for the error.
-$(GDS): layout/core.tcl layout/primitives.tcl
+# Draws $@ with the script $(1), logging to build/gds/$(2)
+define magic_gds
 	@mkdir -p build/gds
-	@rm -f $(GDS)
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
-	  || { tail -20 magic.log; exit 1; }
-	@if grep -q "^Error" build/gds/magic.log || [ ! -s $(GDS) ]; then \
-	  grep -B2 -A2 "^Error" build/gds/magic.log; rm -f $(GDS); exit 1; fi
+	@rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$(1) > $(2) 2>&1 \
+	  || { tail -20 $(2); exit 1; }
+	@if grep -q "^Error" build/gds/$(2) || [ ! -s $@ ]; then \
+	  grep -B2 -A2 "^Error" build/gds/$(2); rm -f $@; exit 1; fi
+endef
+
+$(GDS): layout/core.tcl layout/primitives.tcl
+	$(call magic_gds,layout/core.tcl,magic.log)
 
 $(SAMPLER): layout/sampler.tcl layout/primitives.tcl netlist/sampler.sp
-	@mkdir -p build/gds
-	@rm -f $(SAMPLER)
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sampler.tcl > magic_sampler.log 2>&1 \
-	  || { tail -20 magic_sampler.log; exit 1; }
-	@if grep -q "^Error" build/gds/magic_sampler.log || [ ! -s $(SAMPLER) ]; then \
-	  grep -B2 -A2 "^Error" build/gds/magic_sampler.log; rm -f $(SAMPLER); exit 1; fi
+	$(call magic_gds,layout/sampler.tcl,magic_sampler.log)
 
 gds: $(LAYOUTS)
 

@@ -29,29 +29,6 @@ proc inverter {n p} {
     return [list $xg $xd $yn]
 }
 
-# ------------------------------------------------------------------------------
-# Straight poly resistor
-# ------------------------------------------------------------------------------
-# res_high_po of one segment, body upright, with metal1 on the left side of
-# its p-tap ring. Returns the centre, the ring's centre lines and the metal1
-# end contacts T and B as x1 x2 y1 y2.
-
-proc res {name x y w l} {
-    set kind [format "res_high_po_%s" [string map {. p} [format "%.2f" $w]]]
-    device sky130_fd_pr__$kind $name $x $y w $w l $l viagl 100
-    select cell $name
-    set bb [box values]
-    set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 400.0}]
-    set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 400.0}]
-    set rx [expr {([lindex $bb 2] - [lindex $bb 0]) / 400.0 - 0.265}]
-    set ry [expr {([lindex $bb 3] - [lindex $bb 1]) / 400.0 - 0.265}]
-    set hw [expr {$w / 2.0 - 0.02}]
-    return [dict create cx $cx cy $cy xl [expr {$cx - $rx}] xr [expr {$cx + $rx}] \
-        yb [expr {$cy - $ry}] yt [expr {$cy + $ry}] \
-        T [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy + $ry - 2.67}] [expr {$cy + $ry - 0.625}]] \
-        B [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy - $ry + 0.625}] [expr {$cy - $ry + 2.67}]]]
-}
-
 # R_f of each stage, one segment with the values of the stages' netlists
 set rf_sheet 325
 set rf_head  59
@@ -412,8 +389,8 @@ proc draw_bank {} {
     set db_head [expr {$div_y + 7.97 + 0.565 - 1.08}]
     set db_end [expr {$db_x + 2 * 0.83}]
     stack $db_end $db_head li metal2 0.17 1.6
-    select cell xdb
-    set ring_x [expr {[lindex [box values] 2] / 200.0 - 0.265}]
+    lassign [ring xdb] cx cy rx
+    set ring_x [expr {$cx + $rx}]
     rect metal2 [expr {$db_end - 0.18}] [expr {$db_head - 0.3}] [expr {$ring_x + 0.2}] [expr {$db_head + 0.3}]
     stack $ring_x $db_head li metal2 0.17 0.6
 

@@ -115,6 +115,15 @@ proc device {type name x y args} {
     magic::gencell sky130::$type $name {*}$params
 }
 
+# Centre of a placed generator cell and the half spans of its guard ring's
+# centre lines, which sit 0.265 um inside the cell's bounding box
+proc ring {name} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}] \
+                 [expr {($x2 - $x1) / 400.0 - 0.265}] [expr {($y2 - $y1) / 400.0 - 0.265}]]
+}
+
 # ------------------------------------------------------------------------------
 # MOS geometry of the generator, device centred on its origin
 # ------------------------------------------------------------------------------
@@ -164,12 +173,7 @@ proc gatex {x p nf j} { return [expr {$x + ($j - ($nf - 1) / 2.0) * $p}] }
 proc mos {type name x y w l nf {order {S D}} {tie 1}} {
     device sky130_fd_pr__$type $name $x $y w $w l $l nf $nf \
         topc 1 botc 1 viagl 100 viagr 100
-    select cell $name
-    set bb [box values]
-    set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 400.0}]
-    set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 400.0}]
-    set rx [expr {([lindex $bb 2] - [lindex $bb 0]) / 400.0 - 0.265}]
-    set ry [expr {([lindex $bb 3] - [lindex $bb 1]) / 400.0 - 0.265}]
+    lassign [ring $name] cx cy rx ry
     set p  [pitch $type $l $nf]
     set h  [expr {$w / 2.0}]
     set bw [expr {min(($w - 0.14) / 2.0, 2.0)}]
@@ -236,4 +240,22 @@ proc mos {type name x y w l nf {order {S D}} {tie 1}} {
         dict set buses GB [list $gx1 $gx2 {*}$gb]
     }
     return $buses
+}
+
+# ------------------------------------------------------------------------------
+# Straight poly resistor
+# ------------------------------------------------------------------------------
+# res_high_po of one segment, body upright, with metal1 on the left side of
+# its p-tap ring. Returns the centre, the ring's centre lines and the metal1
+# end contacts T and B as x1 x2 y1 y2.
+
+proc res {name x y w l} {
+    set kind [format "res_high_po_%s" [string map {. p} [format "%.2f" $w]]]
+    device sky130_fd_pr__$kind $name $x $y w $w l $l viagl 100
+    lassign [ring $name] cx cy rx ry
+    set hw [expr {$w / 2.0 - 0.02}]
+    return [dict create cx $cx cy $cy xl [expr {$cx - $rx}] xr [expr {$cx + $rx}] \
+        yb [expr {$cy - $ry}] yt [expr {$cy + $ry}] \
+        T [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy + $ry - 2.67}] [expr {$cy + $ry - 0.625}]] \
+        B [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy - $ry + 0.625}] [expr {$cy - $ry + 2.67}]]]
 }
