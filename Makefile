@@ -59,7 +59,7 @@ define magic_gds
 	  grep -B2 -A2 "^Error" build/gds/$(2); rm -f $@; exit 1; fi
 endef
 
-$(GDS): layout/core.tcl layout/primitives.tcl
+$(GDS): layout/core.tcl layout/primitives.tcl $(wildcard layout/bank*.tcl layout/lna_*.tcl layout/gm_*.tcl) $(wildcard netlist/*.sp)
 	$(call magic_gds,layout/core.tcl,magic.log)
 
 $(SAMPLER): layout/sampler.tcl layout/primitives.tcl netlist/sampler.sp

@@ -259,3 +259,34 @@ proc res {name x y w l} {
         T [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy + $ry - 2.67}] [expr {$cy + $ry - 0.625}]] \
         B [list [expr {$cx - $hw}] [expr {$cx + $hw}] [expr {$cy - $ry + 0.625}] [expr {$cy - $ry + 2.67}]]]
 }
+
+# ------------------------------------------------------------------------------
+# Sizes, read from a netlist
+# ------------------------------------------------------------------------------
+# Each device's w, l and nf come from its line in a netlist, so the
+# drawing and the schematic never hold two copies of a size. The generator
+# takes the width of one finger.
+
+proc sizes {path device} {
+    set lines {}
+    foreach line [split [read [set file [open $path]]] "\n"] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $file
+
+    set found [lsearch -all -inline -regexp $lines "^$device\\s"]
+    if {[llength $found] != 1} {
+        error "$path holds [llength $found] lines for $device, one expected"
+    }
+    set values {}
+    foreach key {w l nf} {
+        if {[regexp "\\s$key=(\[0-9.\]+)(\\s|\$)" [lindex $found 0] -> value]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}
