@@ -15,6 +15,8 @@ vc1   code1 0     {code1*vdd}
 
 .control
 set num_threads=1
+set band_lo = 320
+set band_hi = 480
 .include ac_codes.sp
 .endc
 .end

@@ -2,7 +2,8 @@
 * ac_codes.sp   peak gain, H3 rejection and coverage per code
 * ==============================================================================
 * Control lines, spliced into the .control section of a deck after any
-* alterparam of the fixture.
+* alterparam of the fixture. The deck sets band_lo and band_hi, the band's
+* edges in MHz; the sweep's 1 MHz points start at 150 MHz.
 
 foreach k 0 1 2 3
   if $k = 0
@@ -33,12 +34,12 @@ foreach k 0 1 2 3
   echo gain_peak_db = $&gpk
   let fmhz = fpk/1e6
   echo peak_mhz = $&fmhz
-  let below = gpk - gdb[170,330]
+  let below = gpk - gdb[$band_lo - 150, $band_hi - 150]
   wrdata gain_code$k gdb
   echo h3_rejection_db = $&h3
 end
 
-* coverage over 320 to 480 MHz, 1 MHz steps
+* coverage over the band, 1 MHz steps
 let dmin = ac1.below
 let dmin = (dmin + ac2.below - abs(dmin - ac2.below))/2
 let dmin = (dmin + ac3.below - abs(dmin - ac3.below))/2

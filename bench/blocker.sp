@@ -33,7 +33,7 @@ set num_threads=1
 * probed bank nets
 * Every net of a bank device must be listed, ground aside. Only nets labelled
 * in the top cell exist on the extracted core.
-set probes = ( v(rfin) v(c0pin) v(c1pin) v(vddlna) v(xdut.xbank.s0) v(xdut.xbank.s1) v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.b0) v(xdut.xbank.b1) v(tpin) v(xdut.xbank.st) v(xdut.xbank.gt) v(xdut.xbank.bt) v(xdut.xbank.pb) )
+set probes = ( v(rfin) v(c0pin) v(c1pin) v(vddlna) v(xdut.xbank.s0) v(xdut.xbank.s1) v(xdut.xbank.g0) v(xdut.xbank.g1) v(xdut.xbank.b0) v(xdut.xbank.b1) v(tpin) v(xdut.xbank.st) v(xdut.xbank.gt) v(xdut.xbank.bt) v(xdut.xbank.pb) v(bpin) v(xdut.xbank.p0) v(xdut.xbank.p1) )
 
 echo "f_tone_hz = $&ftone" > blocker.par
 echo "f_block_hz = $&fblock" >> blocker.par

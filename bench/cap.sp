@@ -14,20 +14,26 @@ vtr   trim  0     {trim*vdd}
 * whole front end with pad, driven at RFIN
 vrf   rfin  0     dc 0 ac 1
 cpad  rfin  0     0.15p
-xdut  rfin  code0 code1 trim outp outn vdd 0 krabalunfront
+xdut  rfin  rfin_hb code0 code1 trim 0 outp outn vdd 0 krabalunfront
+
+* high-band pin on its coil and a terminated antenna
+cpadh rfin_hb 0   0.15p
+rcoih rfin_hb rlh 4.9
+lcoih rlh   rfxh  36n
+rth   rfxh  0     50
 .include samplers.sp
 
 * lna_in alone with its real load chain
 vin   ain   0     dc 0 ac 1
-xain  ain   ax1 vdd 0           lna_in
-xainv ax1 axp axn vdd 0         lna_inv
+xain  ain   ax1 0 vdd 0         lna_in
+xainv ax1 axp axn 0 vdd 0       lna_inv
 xaout axp axn aoutp aoutn vdd 0 lna_out
 xasp  aoutp ck 0 sampler
 xasn  aoutn ck 0 sampler
 
 * bank alone
 vbk   bin   0     dc 0 ac 1
-xbk   bin   code0 code1 trim vdd 0 bank
+xbk   bin   code0 code1 trim 0 vdd 0 bank
 
 .control
 set num_threads=1

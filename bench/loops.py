@@ -17,7 +17,7 @@ from deck import signoff_environment, spliced
 
 ROOT     = Path(__file__).resolve().parent.parent
 STAB     = ROOT / "bench" / "stab.sp"
-CELLS    = ("lna_in", "lna_inv", "lna_out", "sampler")
+CELLS    = ("lna_in", "gm_hb", "lna_inv", "lna_out", "sampler")
 SWEEP    = "dec 50 1e3 100e9"
 RESISTOR = "sky130_fd_pr__res_high_po"
 RETURN   = "loop_return"

@@ -6,10 +6,12 @@ krabalunfront stab bench
 
 vemf  emf  0    dc 0 ac 1
 rs    emf  rfin 50
+rsh   rfinh 0   50
 vdd   vdd  0    {vdd}
 
-xlna_in  rfin x1 vdd 0            lna_in
-xlna_inv x1 xp xn vdd 0           lna_inv
+xlna_in  rfin x1 0 vdd 0          lna_in
+xgm_hb   rfinh x1 0 vdd 0         gm_hb
+xlna_inv x1 xp xn 0 vdd 0         lna_inv
 xlna_out xp xn outp outn vdd 0    lna_out
 cw_x1    x1   0 15f
 cw_xp    xp   0 10f

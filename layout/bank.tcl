@@ -1,48 +1,196 @@
 # ==============================================================================
-# bank.tcl   first-band bank, drawn by draw_bank
+# bank.tcl   MIM bank of either band, and the first band's leaf
 # ==============================================================================
 # Sourced by core.tcl, which holds the shared primitives and the top cell.
 
 # ------------------------------------------------------------------------------
-# Leaf: bank
+# Sizes, read from a netlist
 # ------------------------------------------------------------------------------
 
-proc draw_bank {} {
+# Finger width, length and finger count of a MOS line, as mos takes them
+proc fingers {netlist device} {
+    set size [sizes $netlist $device]
+    set nf [expr {[dict exists $size nf] ? [dict get $size nf] : 1}]
+    return [list [expr {double([dict get $size w]) / $nf}] [dict get $size l] $nf]
+}
+
+# Snake of n segments for a res_high_po line. Magic reads a snake of n
+# segments of length s as n s + 0.13 (n - 1) - 4.16 um. Each s is kept to
+# whole hundredths, because a half length off the 5 nm grid leaves steps in
+# the bends that read as extra length. Returns s.
+proc meander {netlist device x y n} {
+    set size [sizes $netlist $device]
+    set s [expr {round(([dict get $size l] + 4.16 - 0.13 * ($n - 1)) / $n * 100.0) / 100.0}]
+    set kind [string map {. p} [format "%.2f" [dict get $size w]]]
+    device sky130_fd_pr__res_high_po_$kind $device $x $y l $s nx $n snake 1
+    return $s
+}
+
+# ------------------------------------------------------------------------------
+# First driver stage
+# ------------------------------------------------------------------------------
+# An inverter, or a NOR or NAND of a code bit and BAND. Each side of a gate
+# is one two-finger device whose gate pads alternate, so each finger takes
+# its own input: the code bit at the outer pads, BAND at the inner ones,
+# joined on metal1 between the devices. The p device is mirrored to bring
+# its BAND pad over the n device's, and in the series pair BAND sits next to
+# the supply, as in the netlists. Strips are listed left to right before
+# mirroring (S supply, B output, - series node). Both rings close on metal1
+# to the second inverter's rings at x2. Returns B's metal2 lane, the outer
+# pads' metal2 and BAND's exit from the inner strap.
+
+set first_strips {
+    inverter {n {S B}   p {S B}}
+    nor      {n {S B S} p {S - B}}
+    nand     {n {B - S} p {S B S}}
+}
+
+# gate pads start this far beyond the diffusion
+set pad_near {nfet_01v8 0.16 pfet_01v8 0.205}
+
+proc first_stage {netlist kind bit x nbase pbase x2} {
+    global first_strips pad_near
+    set nf [expr {$kind eq "inverter" ? 1 : 2}]
+
+    foreach side {n p} type {nfet_01v8 pfet_01v8} base [list $nbase $pbase] {
+        set size [sizes $netlist x$side${bit}a]
+        set w [dict get $size w]
+        set l [dict get $size l]
+        device sky130_fd_pr__$type x$side${bit}a $x $base w $w l $l nf $nf \
+            topc 1 botc 1 viagl 100 viagr 100
+        set mirror [expr {$side eq "p" && $nf == 2 ? -1 : 1}]
+        if {$mirror < 0} {
+            select cell x$side${bit}a
+            sideways
+        }
+        lassign [ring x$side${bit}a] cx cy rx ry
+        set hw    [expr {$w / 2.0}]
+        set pitch [pitch $type $l $nf]
+
+        # supply strips to the ring, output strips to the lane
+        set k 0
+        foreach role [dict get $first_strips $kind $side] {
+            set sx [expr {$cx + $mirror * [sdx 0 $pitch $nf $k]}]
+            incr k
+            if {$role eq "-"} {
+                set series [list [expr {$sx - 0.085}] [expr {$cy - 0.085}] [expr {$sx + 0.085}] [expr {$cy + 0.085}]]
+            }
+            if {$role eq "S" && $sx < $cx} {
+                rect metal1 [expr {$cx - $rx + 0.09}] [expr {$cy - $hw}] [expr {$sx + 0.115}] [expr {$cy + $hw}]
+            } elseif {$role eq "S"} {
+                rect metal1 [expr {$sx - 0.115}] [expr {$cy - $hw}] [expr {$cx + $rx - 0.09}] [expr {$cy + $hw}]
+            } elseif {$role eq "B"} {
+                rect metal1 [expr {$sx - 0.185}] [expr {$cy - 0.215}] [expr {$sx + 0.185}] [expr {$cy + 0.215}]
+                rect via1   [expr {$sx - 0.13}] [expr {$cy - 0.13}] [expr {$sx + 0.13}] [expr {$cy + 0.13}]
+                rect metal2 [expr {min($sx - 0.185, $cx + 0.09)}] [expr {$cy - 0.215}] [expr {$cx + 0.46}] [expr {$cy + 0.215}]
+            }
+        }
+
+        # ring to the second inverter's ring
+        rect metal1 [expr {$cx + $rx - 0.09}] [expr {$cy - 0.15}] [expr {$x2 + 0.09}] [expr {$cy + 0.15}]
+
+        # gate pads as outer x, inner x, outer y, inner y, each y at the
+        # pad's edge nearer the diffusion
+        set near  [dict get $pad_near $type]
+        set first [expr {$cx + $mirror * [gatex 0 $pitch $nf 0]}]
+        set last  [expr {$cx + $mirror * [gatex 0 $pitch $nf [expr {$nf - 1}]]}]
+        if {$side eq "n"} {
+            set pad(n) [list $first $last [expr {$cy - $hw - $near}] [expr {$cy + $hw + $near}]]
+            set lane   [list [expr {$cx + 0.09}] [expr {$cx + 0.46}]]
+            set gap    [expr {($cy + $ry + $pbase) / 2.0}]
+        } else {
+            set pad(p) [list $last $first [expr {$cy + $hw + $near}] [expr {$cy - $hw - $near}]]
+        }
+    }
+
+    # inner pads joined across the gap
+    set inner [lindex $pad(n) 1]
+    rect metal1 [expr {$inner - 0.145}] [lindex $pad(n) 3] [expr {$inner + 0.145}] [lindex $pad(p) 3]
+
+    # Outer pads: a via1 landing reached from the left on metal2, on both
+    # devices where the code bit drives both, else a stub for metal1 area.
+    set pads {}
+    foreach side [expr {$nf == 2 ? {n p} : {n}}] {
+        lassign $pad($side) gx - y1
+        set out [expr {$side eq "n" ? -1 : 1}]
+        set y2 [expr {$y1 + $out * 0.375}]
+        rect metal1 [expr {$gx - 0.525}] $y1 [expr {$gx + 0.145}] $y2
+        rect metal2 [expr {$gx - 0.525}] $y1 [expr {$gx - 0.155}] $y2
+        rect via1 [expr {$gx - 0.47}] [expr {$y1 + $out * 0.06}] [expr {$gx - 0.21}] [expr {$y1 + $out * 0.32}]
+        lappend pads [list [expr {$gx - 0.155}] [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+    }
+    if {$nf == 1} {
+        lassign $pad(p) gx - y1
+        rect metal1 [expr {$gx - 0.145}] $y1 [expr {$gx + 0.145}] [expr {$y1 + 0.315}]
+    }
+
+    set stage [dict create lane $lane pads $pads band [list [expr {$inner + 0.145}] $gap]]
+    if {[info exists series]} {
+        dict set stage series $series
+    }
+    return $stage
+}
+
+# ------------------------------------------------------------------------------
+# Bank of either band
+# ------------------------------------------------------------------------------
+# cell and netlist name the leaf, input its RF port. gate is nor or nand, the
+# first stage of each code bit with BAND. fixed is 1 where the netlist holds
+# a fixed trim capacitor xct.
+
+proc mim_bank {cell netlist input gate fixed} {
 
     # The kit's SRAM library also holds a cell named bank, and load would
     # read that one from the search path, so the cell is made new in memory.
-    if {[cellname list exists bank] ne 0} {
-        cellname rename bank bank_replaced
+    if {[cellname list exists $cell] ne 0} {
+        cellname rename $cell ${cell}_replaced
     }
-    cellname create bank
-    load bank
+    cellname create $cell
+    load $cell
 
     # --------------------------------------------------------------------------
     # Floorplan
     # --------------------------------------------------------------------------
-    # Left to right: VDD strap, drivers, VSS strap, switches, the S0 riser and
-    # the S via stacks, then the 2 x 2 MIM array (cu1a cu1b over cu0 ct). xpu1
-    # fills the gap between the two bits, xpu0 runs in a band over the array.
+    # Left to right: code and BAND lanes, VDD strap, drivers, VSS strap,
+    # switches, the S0 riser and the S via stacks, then the 2 x 2 MIM array
+    # (cu1a cu1b over cu0 and the fixed trim). xpu1 fills the gap between the
+    # two bits, xpu0 runs in a band over the array. Everything right of the
+    # switches follows sw1's ring and the unit.
 
-    set vdd_x     {2.2 3.4}
+    set unit      [dict get [sizes $netlist xcu0] w]
+    set input_x   {0.4 0.8}
+    set band_x    {1.6 2.2}
+    set vdd_x     {2.5 3.5}
+    set stage_a_x 2.29
+    set stage_b_x 4.85
     set vss_x     7.5
-    set stage_a_x 3.6
     set switch_x  10.1
-    set riser_x   {15.55 15.85}
-    set stack_x   {16.2 17.4}
-    set left_x    18.6
-    set right_x   37.3
     set bit_y     {0.3 24.8}
+    set trim_bit  36.3
+    set input_y   {3.3 26.025 37.525}
+    set band_in_y 18.0
     set unit0_y   3.6
     set trim_y    3.15
-    set trim      6.9
-    set top_y     21.85
-    set band_y    38.25
-    set trim_bit  36.3
-    set column_x  58.6
+    set top_y     [expr {$unit0_y + $unit + 2.65}]
+    set pu0_y     [expr {$top_y + $unit + 0.8}]
     set pb_y      48.2
-    set width     93.0
     set height    52.0
+
+    # sw0 is right-aligned under sw1
+    lassign [fingers $netlist xsw1] w1 l1 nf1
+    lassign [fingers $netlist xsw0] w0 l0 nf0
+    set sw1 [mos nfet_01v8_lvt xsw1 $switch_x [lindex $bit_y 1] $w1 $l1 $nf1 {S D}]
+    set sw0 [mos nfet_01v8_lvt xsw0 [expr {$switch_x + ($nf1 - $nf0) * [pitch nfet_01v8_lvt $l0 $nf0]}] \
+        [lindex $bit_y 0] $w0 $l0 $nf0 {S D}]
+
+    # xpu0 ends about 40 um right of sw1, and the trim column keeps clear of it
+    set edge     [dict get $sw1 xr]
+    set riser_x  [list [expr {$edge + 0.47}] [expr {$edge + 0.77}]]
+    set stack_x  [list [expr {$edge + 1.12}] [expr {$edge + 2.32}]]
+    set left_x   [expr {$edge + 3.52}]
+    set right_x  [expr {$left_x + $unit + 3.1}]
+    set column_x [expr {max($right_x + $unit + 5.7, $edge + 42.0)}]
+    set width    [expr {$column_x + 34.4}]
 
     # --------------------------------------------------------------------------
     # Rails and straps
@@ -55,54 +203,59 @@ proc draw_bank {} {
     rect metal3 [lindex $vdd_x 0] 2.5 [lindex $vdd_x 1] $height
     rect metal3 $vss_x 0 11.5 12.2
     rect metal3 $vss_x 12.2 13.7 25.7
-    rect metal3 $vss_x 25.7 [expr {$vss_x + 1.0}] 44.4
 
     # --------------------------------------------------------------------------
     # MIM array
     # --------------------------------------------------------------------------
-    # Units are 15.6 um squares with the bottom plate on metal3. The kit draws
-    # each bottom-plate contact as a via3 strip right of the plate, so the
-    # units' strips give RFIN on metal4 between the columns. The trim is
-    # turned so that its strip, which is VSS, lands on the VSS rail.
+    # Units are squares with the bottom plate on metal3. The kit draws each
+    # bottom-plate contact as a via3 strip right of the plate, so the units'
+    # strips give the RF input on metal4 between the columns. The fixed trim is turned so that its strip, which is VSS,
+    # lands on the VSS rail.
 
-    device sky130_fd_pr__cap_mim_m3_1 xcu1a $left_x  $top_y   w 15.6 l 15.6
-    device sky130_fd_pr__cap_mim_m3_1 xcu1b $right_x $top_y   w 15.6 l 15.6
-    device sky130_fd_pr__cap_mim_m3_1 xcu0  $left_x  $unit0_y w 15.6 l 15.6
-    device sky130_fd_pr__cap_mim_m3_1 xct   $right_x [expr {$trim_y - 1.46}] w $trim l $trim
-    select cell xct
-    clockwise 90
+    device sky130_fd_pr__cap_mim_m3_1 xcu1a $left_x  $top_y   {*}[sizes $netlist xcu1a]
+    device sky130_fd_pr__cap_mim_m3_1 xcu1b $right_x $top_y   {*}[sizes $netlist xcu1b]
+    device sky130_fd_pr__cap_mim_m3_1 xcu0  $left_x  $unit0_y {*}[sizes $netlist xcu0]
 
-    set strip_x  [list [expr {$left_x + 16.96}] [expr {$left_x + 17.44}]]
-    set strip_xr [list [expr {$right_x + 16.96}] [expr {$right_x + 17.44}]]
-    set trim_top [list [expr {$right_x + 0.395}] [expr {$right_x + $trim + 0.005}] \
-                       [expr {$trim_y + 0.395}] [expr {$trim_y + $trim + 0.005}]]
+    set strip_x  [list [expr {$left_x + $unit + 1.36}] [expr {$left_x + $unit + 1.84}]]
+    set strip_xr [list [expr {$right_x + $unit + 1.36}] [expr {$right_x + $unit + 1.84}]]
+    rect metal4 [lindex $strip_x 0] [expr {$unit0_y + $unit + 0.1}] [lindex $strip_x 1] [expr {$top_y + 0.4}]
 
-    # RFIN: the left column's strips to the trim's top plate, and the right
-    # unit's strip down to it
-    rect metal4 [lindex $strip_x 0] [expr {$unit0_y + 0.4}] [expr {[lindex $trim_top 0] + 0.3}] [expr {$unit0_y + 15.0}]
-    rect metal4 [lindex $strip_x 0] [expr {$unit0_y + 15.7}] [lindex $strip_x 1] [expr {$top_y + 0.4}]
-    rect metal4 [expr {[lindex $strip_xr 0] - 0.16}] [expr {[lindex $trim_top 3] - 0.4}] [lindex $strip_xr 1] [expr {$top_y + 0.4}]
-    rect metal4 [expr {[lindex $trim_top 1] - 1.0}] [expr {[lindex $trim_top 3] - 1.2}] [lindex $strip_xr 1] [expr {[lindex $trim_top 3] - 0.4}]
-    set rfin [list metal4 [expr {[lindex $trim_top 1] - 0.3}] 7.0 $width 15.0]
+    if {$fixed} {
+        set trim [dict get [sizes $netlist xct] w]
+        device sky130_fd_pr__cap_mim_m3_1 xct $right_x [expr {$trim_y - 1.46}] {*}[sizes $netlist xct]
+        select cell xct
+        clockwise 90
+        set trim_top [list [expr {$right_x + 0.395}] [expr {$right_x + $trim + 0.005}] \
+                           [expr {$trim_y + 0.395}] [expr {$trim_y + $trim + 0.005}]]
 
-    # S1: the two unit top plates joined on metal5 across the RFIN strip.
+        # the left column's strips to the trim's top plate, and the right
+        # unit's strip down to it
+        rect metal4 [lindex $strip_x 0] [expr {$unit0_y + 0.4}] [expr {[lindex $trim_top 0] + 0.3}] [expr {$unit0_y + $unit - 0.6}]
+        rect metal4 [expr {[lindex $strip_xr 0] - 0.16}] [expr {[lindex $trim_top 3] - 0.4}] [lindex $strip_xr 1] [expr {$top_y + 0.4}]
+        rect metal4 [expr {[lindex $trim_top 1] - 1.0}] [expr {[lindex $trim_top 3] - 1.2}] [lindex $strip_xr 1] [expr {[lindex $trim_top 3] - 0.4}]
+        set rf [list metal4 [expr {[lindex $trim_top 1] - 0.3}] 7.0 $width 15.0]
+    } else {
+        # the bus starts at the left column's strips, and the right unit's
+        # strip drops to it
+        rect metal4 [expr {[lindex $strip_xr 0] - 0.16}] 14.5 [lindex $strip_xr 1] [expr {$top_y + 0.4}]
+        set rf [list metal4 [lindex $strip_x 0] 7.0 $width 15.0]
+    }
+
+    # S1: the two unit top plates joined on metal5 across the input strip.
     # Via4 can't sit on a plate's via3 field, so each plate gets a metal4
     # tab over its top edge to carry the via4.
-    set bridge_y [expr {$top_y + 17.1}]
-    foreach x [list [expr {$left_x + 14.2}] [expr {$right_x + 1.8}]] {
-        rect metal4 [expr {$x - 1.4}] [expr {$top_y + 15.0}] [expr {$x + 1.4}] [expr {$bridge_y + 1.4}]
+    set bridge_y [expr {$top_y + $unit + 1.5}]
+    foreach x [list [expr {$left_x + $unit - 1.4}] [expr {$right_x + 1.8}]] {
+        rect metal4 [expr {$x - 1.4}] [expr {$top_y + $unit - 0.6}] [expr {$x + 1.4}] [expr {$bridge_y + 1.4}]
         stack $x $bridge_y metal4 metal5 2.6 2.6
     }
-    rect metal5 [expr {$left_x + 12.65}] [expr {$bridge_y - 1.45}] [expr {$right_x + 3.35}] [expr {$bridge_y + 1.45}]
+    rect metal5 [expr {$left_x + $unit - 2.95}] [expr {$bridge_y - 1.45}] [expr {$right_x + 3.35}] [expr {$bridge_y + 1.45}]
 
     # --------------------------------------------------------------------------
     # Switches
     # --------------------------------------------------------------------------
     # Both stand with the source below. Each gate's two bars meet in a metal2
     # riser left of the ring, where the driver comes in.
-
-    set sw1 [mos nfet_01v8_lvt xsw1 $switch_x [lindex $bit_y 1] 10 0.15 8 {S D}]
-    set sw0 [mos nfet_01v8_lvt xsw0 [expr {[dict get $sw1 xr] - 3.06}] 0.3 10 0.15 4 {S D}]
 
     foreach sw [list $sw0 $sw1] {
         set gb [dict get $sw GB]
@@ -134,18 +287,15 @@ proc draw_bank {} {
     # --------------------------------------------------------------------------
     # Pull-ups
     # --------------------------------------------------------------------------
-    # Snakes of 0.35 um poly. Magic reads a snake of n segments of length l
-    # as n l + 0.13 (n - 1) - 4.16 um, which sets each l to the schematic's.
-    # Each l is kept to whole hundredths, because a half length off the
-    # 5 nm grid leaves steps in the bends that read as extra length.
+    # Snakes of 0.35 um poly, their segment lengths from the netlist
 
     set pu1_x 2.06
     set pu1_y 12.4
-    set seg1  9.64
-    set seg0  6.04
-    device sky130_fd_pr__res_high_po_0p35 xpu1 $pu1_x $pu1_y l $seg1 nx 15 snake 1
+    set pu1_n 15
+    set pu0_n 47
+    set seg1 [meander $netlist xpu1 $pu1_x $pu1_y $pu1_n]
     set pu0_x [expr {([lindex $riser_x 0] + [lindex $riser_x 1]) / 2.0 - 0.74}]
-    device sky130_fd_pr__res_high_po_0p35 xpu0 $pu0_x $band_y l $seg0 nx 47 snake 1
+    set seg0 [meander $netlist xpu0 $pu0_x $pu0_y $pu0_n]
 
     # xpu1: PB at the first segment's foot, S1 at the last segment's head.
     # S1 rises on metal4 over sw1's edge and crosses the S0 riser once into
@@ -155,7 +305,7 @@ proc draw_bank {} {
     stack [expr {$pu1_x + 0.74}] $foot_y li metal2 0.17 1.6
     rect metal2 0.4 [expr {$foot_y - 0.45}] [expr {$pu1_x + 0.92}] [expr {$foot_y + 0.45}]
     stack 0.9 $foot_y metal2 metal5 0.5 0.5
-    set s1_x [expr {$pu1_x + 0.74 + 14 * 0.83}]
+    set s1_x [expr {$pu1_x + 0.74 + ($pu1_n - 1) * 0.83}]
     set s1_y [expr {$pu1_y + $seg1 + 0.565 - 1.08}]
     stack $s1_x $s1_y li metal4 0.17 1.6
     rect metal4 [expr {$s1_x - 0.21}] [expr {$s1_y - 0.8}] [expr {$s1_x + 0.21}] [expr {[dict get $node S1] + 0.5}]
@@ -164,74 +314,70 @@ proc draw_bank {} {
     # xpu0: S0 at the first segment's foot, down the riser to the S0 stack,
     # and PB at the last segment's head, up to the PB bus
     set riser_mid [expr {([lindex $riser_x 0] + [lindex $riser_x 1]) / 2.0}]
-    stack $riser_mid [expr {$band_y + 1.645}] li metal3 0.17 1.6
-    rect metal3 [lindex $riser_x 0] [dict get $node S0] [lindex $riser_x 1] [expr {$band_y + 2.5}]
-    set vdd0_x [expr {$pu0_x + 0.74 + 46 * 0.83}]
-    set head0  [expr {$band_y + $seg0 + 0.565}]
-    stack $vdd0_x [expr {$head0 - 1.08}] li metal3 0.17 1.6
-    rect metal3 [expr {$vdd0_x - 0.21}] [expr {$head0 - 1.88}] [expr {$vdd0_x + 0.21}] [expr {$pb_y + 0.3}]
-    stack $vdd0_x $pb_y metal3 metal5
+    stack $riser_mid [expr {$pu0_y + 1.645}] li metal3 0.17 1.6
+    rect metal3 [lindex $riser_x 0] [dict get $node S0] [lindex $riser_x 1] [expr {$pu0_y + 2.5}]
+    set head0_x [expr {$pu0_x + 0.74 + ($pu0_n - 1) * 0.83}]
+    set head0_y [expr {$pu0_y + $seg0 + 0.565}]
+    stack $head0_x [expr {$head0_y - 1.08}] li metal3 0.17 1.6
+    rect metal3 [expr {$head0_x - 0.21}] [expr {$head0_y - 1.88}] [expr {$head0_x + 0.21}] [expr {$pb_y + 0.3}]
+    stack $head0_x $pb_y metal3 metal5
 
-    # p-tap rings to VSS
+    # p-tap rings to VSS, xpu0's along a strap up from the drivers' VSS
     stack 10.5 $pu1_y li metal3 2.0 0.17
-    stack $pu0_x 43.9 li metal2 0.17 1.0
-    rect metal2 [expr {$vss_x + 0.2}] 43.5 $pu0_x 44.3
-    stack [expr {$vss_x + 0.5}] 43.9 metal2 metal3 0.6 0.6
+    set tie_y [lindex [ring xpu0] 1]
+    stack $pu0_x $tie_y li metal2 0.17 1.0
+    rect metal2 [expr {$vss_x + 0.2}] [expr {$tie_y - 0.4}] $pu0_x [expr {$tie_y + 0.4}]
+    stack [expr {$vss_x + 0.5}] $tie_y metal2 metal3 0.6 0.6
+    rect metal3 $vss_x 25.7 [expr {$vss_x + 1.0}] [expr {$tie_y + 0.5}]
 
     # --------------------------------------------------------------------------
     # Gate drivers
     # --------------------------------------------------------------------------
-    # Two inverters a bit. The first is too narrow for bused strips, so its
-    # source meets the ring on metal1 and its drain and input take single
-    # via1 pads. B rises left of the second inverter to its four gate bars,
-    # and G leaves from its drains to the switch's gate riser.
+    # The first stage of each code bit is a gate with BAND, the trim's an
+    # inverter. Each input comes in from its terminal up a metal2 lane at the
+    # left edge. BAND leaves each gate between its devices on metal1 for a
+    # trunk on metal3 left of the VDD strap. B rises in the first stage's lane
+    # to the second inverter's four gate bars, and G leaves from its drains
+    # to the switch's gate riser.
 
     set pins {}
-    foreach bit {0 1 t} base [list {*}$bit_y $trim_bit] pin {CODE0 CODE1 TRIM} {
-        set stage_b_x [expr {$stage_a_x + 1.25}]
-        set nb [mos nfet_01v8 xn${bit}b $stage_b_x $base 2 0.15 2 {S D}]
-        set pb [mos pfet_01v8 xp${bit}b $stage_b_x [expr {$base + 4.37}] 4 0.15 2 {D S}]
-        device sky130_fd_pr__nfet_01v8 xn${bit}a [expr {$stage_a_x - 0.79}] [expr {[dict get $nb cy] - 0.995}] \
-            w 0.42 l 0.15 nf 1 topc 1 botc 1 viagl 100 viagr 100
-        device sky130_fd_pr__pfet_01v8 xp${bit}a [expr {$stage_a_x - 0.79}] [expr {[dict get $pb cy] - 1.95}] \
-            w 0.84 l 0.15 nf 1 topc 1 botc 1 viagl 100 viagr 100
-        select cell xn${bit}a
-        set bb  [box values]
-        set ax  [expr {([lindex $bb 0] + [lindex $bb 2]) / 400.0}]
-        set ncy [expr {([lindex $bb 1] + [lindex $bb 3]) / 400.0}]
-        select cell xp${bit}a
-        set bb  [box values]
-        set pcy [expr {([lindex $bb 1] + [lindex $bb 3]) / 400.0}]
+    foreach bit {0 1 t} base [list {*}$bit_y $trim_bit] pin {CODE0 CODE1 TRIM} in_y $input_y {
+        set pbase [expr {$base + 4.37}]
+        set nb [mos nfet_01v8 xn${bit}b $stage_b_x $base {*}[fingers $netlist xn${bit}b] {S D}]
+        set pb [mos pfet_01v8 xp${bit}b $stage_b_x $pbase {*}[fingers $netlist xp${bit}b] {D S}]
+        set kind [expr {$bit eq "t" ? "inverter" : $gate}]
+        set first [first_stage $netlist $kind $bit $stage_a_x $base $pbase $stage_b_x]
 
-        # first inverter: source ties, drain pads, gate strap, and the rings,
-        # the pfet's to the VDD strap and the nfet's to the second nfet's source
-        foreach cy [list $ncy $pcy] hw {0.21 0.42} {
-            rect metal1 [expr {$ax - 0.7}] [expr {$cy - $hw}] [expr {$ax - 0.105}] [expr {$cy + $hw}]
-            rect metal1 [expr {$ax + 0.09}] [expr {$cy - 0.215}] [expr {$ax + 0.46}] [expr {$cy + 0.215}]
-            rect metal2 [expr {$ax + 0.09}] [expr {$cy - 0.215}] [expr {$ax + 0.46}] [expr {$cy + 0.215}]
-            rect via1 [expr {$ax + 0.145}] [expr {$cy - 0.13}] [expr {$ax + 0.405}] [expr {$cy + 0.13}]
+        # input: the pads' stubs from a lane that rises to the terminal
+        set lo [expr {$in_y - 0.3}]
+        set hi [expr {$in_y + 0.3}]
+        foreach pad [dict get $first pads] {
+            lassign $pad x2 y1 y2
+            rect metal2 [lindex $input_x 0] $y1 $x2 $y2
+            set lo [expr {min($lo, $y1)}]
+            set hi [expr {max($hi, $y2)}]
         }
-        rect metal1 [expr {$ax - 0.145}] [expr {$ncy + 0.37}] [expr {$ax + 0.145}] [expr {$pcy - 0.625}]
-        rect metal1 [expr {$ax - 0.145}] [expr {$pcy + 0.625}] [expr {$ax + 0.145}] [expr {$pcy + 0.94}]
-        stack [expr {$ax - 0.79}] $pcy metal1 metal3 0.26 1.0
-        set s [dict get $nb S]
-        rect metal2 [expr {$ax + 0.6}] [lindex $s 2] [lindex $s 0] [lindex $s 3]
-        rect metal1 [expr {$ax + 0.6}] [expr {[lindex $s 2] + 0.035}] [expr {$ax + 0.98}] [expr {[lindex $s 2] + 0.665}]
-        rect via1 [expr {$ax + 0.66}] [expr {[lindex $s 2] + 0.1}] [expr {$ax + 0.92}] [expr {[lindex $s 2] + 0.6}]
-
-        # input at the nfet's lower gate pad, out to the left edge
-        rect metal1 [expr {$ax - 0.525}] [expr {$ncy - 0.745}] [expr {$ax + 0.145}] [expr {$ncy - 0.37}]
-        rect metal2 [expr {$ax - 0.525}] [expr {$ncy - 0.745}] [expr {$ax - 0.155}] [expr {$ncy - 0.375}]
-        rect via1 [expr {$ax - 0.47}] [expr {$ncy - 0.69}] [expr {$ax - 0.21}] [expr {$ncy - 0.43}]
-        set in_y [expr {$bit eq "0" ? 3.3 : $ncy - 0.56}]
-        rect metal2 0.4 [expr {$ncy - 0.745}] [expr {$ax - 0.155}] [expr {$ncy - 0.375}]
-        rect metal2 0.4 [expr {min($ncy - 0.745, $in_y - 0.3)}] 0.8 [expr {max($ncy - 0.375, $in_y + 0.3)}]
+        rect metal2 [lindex $input_x 0] $lo [lindex $input_x 1] $hi
         stack 0.6 $in_y metal2 metal3
         terminal pins $pin metal3 0 [expr {$in_y - 0.5}] 1.2 [expr {$in_y + 0.5}]
 
+        # BAND: the inner pads' strap out to the trunk
+        if {$kind ne "inverter"} {
+            lassign [dict get $first band] exit_x exit_y
+            set trunk [expr {([lindex $band_x 0] + [lindex $band_x 1]) / 2.0}]
+            rect metal1 $trunk [expr {$exit_y - 0.15}] $exit_x [expr {$exit_y + 0.15}]
+            stack $trunk $exit_y metal1 metal3
+            lappend band_ys $exit_y
+        }
+
+        # series node of the NOR or NAND, P or N by the side that holds it
+        if {[dict exists $first series]} {
+            set series_net [expr {$kind eq "nor" ? "P$bit" : "N$bit"}]
+            probe inner $series_net metal1 {*}[dict get $first series]
+        }
+
         # B: first drains, then the second inverter's bars
-        set b1 [expr {$ax + 0.09}]
-        set b2 [expr {$ax + 0.46}]
+        lassign [dict get $first lane] b1 b2
         rect metal2 $b1 [lindex [dict get $nb GB] 2] $b2 [lindex [dict get $pb G] 3]
         set by [lindex [dict get $nb G] 3]
         probe inner [string toupper B$bit] metal2 $b1 $by $b2 [expr {$by + 0.3}]
@@ -269,39 +415,45 @@ proc draw_bank {} {
             metal2 metal3 [expr {[lindex $s 1] - [lindex $s 0] - 0.2}] [expr {[lindex $s 3] - [lindex $s 2] - 0.2}]
 
         # one n-well over both pfets
-        rect nwell [expr {$ax - 1.055}] [expr {$pcy - 1.515}] [expr {[dict get $pb xr] + 0.265}] [expr {[dict get $pb yt] + 0.265}]
+        rect nwell [expr {$stage_a_x - 0.265}] [expr {$pbase - 0.265}] [expr {[dict get $pb xr] + 0.265}] [expr {[dict get $pb yt] + 0.265}]
     }
+
+    # BAND trunk, and the terminal on its own height between the bits
+    rect metal3 [lindex $band_x 0] [expr {min([lindex $band_ys 0], $band_in_y - 0.3) - 0.21}] \
+        [lindex $band_x 1] [expr {max([lindex $band_ys end], $band_in_y + 0.3) + 0.21}]
+    rect metal3 1.2 [expr {$band_in_y - 0.3}] [lindex $band_x 0] [expr {$band_in_y + 0.3}]
+    terminal pins BAND metal3 0 [expr {$band_in_y - 0.5}] 1.2 [expr {$band_in_y + 0.5}]
 
     # --------------------------------------------------------------------------
     # Trim branch and open-node bias
     # --------------------------------------------------------------------------
-    # A column right of the array: the trim unit over the RFIN bus with its
-    # switch above it, then xput and the divider. The unit's strip, which is
-    # RFIN, drops to the bus on metal4. ST joins the unit's top-plate tab,
-    # the switch's drain and xput on metal5 over the unit. GT and PB run on
-    # metal5 over the array, clear of the S1 bridge.
+    # A column right of the array: the trim unit over the input bus with its
+    # switch above it, then xput and the divider. The unit's strip drops to
+    # the bus on metal4. ST joins the unit's top-plate tab, the switch's
+    # drain and xput on metal5 over the unit. GT and PB run on metal5 over
+    # the array, clear of the S1 bridge.
 
+    set cut     [dict get [sizes $netlist xcut] w]
     set unit_y  17.0
-    set unit    13.0
-    set sw_y    32.0
-    set res_x   77.5
-    set strap_x {75.9 77.3}
+    set sw_y    [expr {$unit_y + $cut + 2.0}]
+    set res_x   [expr {$column_x + 18.9}]
+    set strap_x [list [expr {$column_x + 17.3}] [expr {$column_x + 18.7}]]
 
-    device sky130_fd_pr__cap_mim_m3_1 xcut $column_x $unit_y w $unit l $unit
-    set strip [expr {$column_x + $unit + 1.36}]
+    device sky130_fd_pr__cap_mim_m3_1 xcut $column_x $unit_y {*}[sizes $netlist xcut]
+    set strip [expr {$column_x + $cut + 1.36}]
     rect metal4 $strip 14.5 [expr {$strip + 0.48}] [expr {$unit_y + 0.5}]
 
-    set swt [mos nfet_01v8_lvt xswt $column_x $sw_y 12 0.15 32 {D S}]
+    set swt [mos nfet_01v8_lvt xswt $column_x $sw_y {*}[fingers $netlist xswt] {D S}]
 
     # ST: tab over the unit's top edge, up to the drain bus
     set tab_x [expr {$column_x + 5.8}]
     set d [dict get $swt D]
     set dy [expr {([lindex $d 2] + [lindex $d 3]) / 2.0}]
-    rect metal4 [expr {$tab_x - 1.4}] [expr {$unit_y + $unit - 0.6}] [expr {$tab_x + 1.4}] [expr {$dy + 0.25}]
+    rect metal4 [expr {$tab_x - 1.4}] [expr {$unit_y + $cut - 0.6}] [expr {$tab_x + 1.4}] [expr {$dy + 0.25}]
     stack $tab_x $dy metal2 metal4 2.4 1.8
-    set st_y [expr {$unit_y + $unit + 1.6}]
+    set st_y [expr {$unit_y + $cut + 1.6}]
     stack $tab_x $st_y metal4 metal5 2.6 1.3
-    probe inner ST metal4 [expr {$tab_x - 1.2}] [expr {$unit_y + $unit}] [expr {$tab_x - 0.6}] [expr {$unit_y + $unit + 0.6}]
+    probe inner ST metal4 [expr {$tab_x - 1.2}] [expr {$unit_y + $cut}] [expr {$tab_x - 0.6}] [expr {$unit_y + $cut + 0.6}]
 
     # GT: both gate bars to a riser left of the ring, up to metal5
     set gb [dict get $swt GB]
@@ -325,32 +477,35 @@ proc draw_bank {} {
     rect metal3 [lindex $strap_x 0] 0 [lindex $strap_x 1] [lindex $s 3]
 
     # xput, ST at the foot and PB at the head
-    device sky130_fd_pr__res_high_po_0p35 xput $res_x $unit_y l 9.64 nx 15 snake 1
+    set put_n 15
+    set seg_t [meander $netlist xput $res_x $unit_y $put_n]
     set foot_x [expr {$res_x + 0.74}]
     set put_y  [expr {$unit_y + 1.645}]
     landing $foot_x $put_y
     rect metal5 [expr {$foot_x - 0.8}] [expr {$put_y - 0.8}] [expr {$foot_x + 0.8}] [expr {$st_y + 0.8}]
     rect metal5 [expr {$tab_x - 1.3}] [expr {$st_y - 0.8}] [expr {$foot_x + 0.8}] [expr {$st_y + 0.8}]
-    set pb_x  [expr {$foot_x + 14 * 0.83}]
-    set put_h [expr {$unit_y + 9.64 + 0.565 - 1.08}]
+    set pb_x  [expr {$foot_x + ($put_n - 1) * 0.83}]
+    set put_h [expr {$unit_y + $seg_t + 0.565 - 1.08}]
     landing $pb_x $put_h
     rect metal5 [expr {$pb_x - 0.8}] [expr {$put_h - 0.8}] [expr {$pb_x + 0.8}] [expr {$pb_y + 0.8}]
 
     # divider: xda from VDD to PB, xdb from PB to VSS at its ring
     set div_y 34.6
-    device sky130_fd_pr__res_high_po_0p35 xda $res_x $div_y l 9.05 nx 7 snake 1
-    device sky130_fd_pr__res_high_po_0p35 xdb [expr {$res_x + 7.2}] $div_y l 7.97 nx 3 snake 1
+    set da_n  7
+    set db_n  3
+    set seg_a [meander $netlist xda $res_x $div_y $da_n]
+    set seg_b [meander $netlist xdb [expr {$res_x + 7.2}] $div_y $db_n]
     set da_foot [expr {$div_y + 1.645}]
     landing $foot_x $da_foot
     set db_x [expr {$res_x + 7.2 + 0.74}]
     landing $db_x $da_foot
     rect metal5 [expr {$foot_x - 0.8}] [expr {$da_foot - 0.8}] [expr {$pb_x + 0.8}] [expr {$da_foot + 0.8}]
-    set da_head [expr {$div_y + 9.05 + 0.565 - 1.08}]
-    set da_x [expr {$foot_x + 6 * 0.83}]
+    set da_head [expr {$div_y + $seg_a + 0.565 - 1.08}]
+    set da_x [expr {$foot_x + ($da_n - 1) * 0.83}]
     stack $da_x $da_head li metal3 0.17 1.6
     rect metal3 [expr {$da_x - 0.21}] [expr {$da_head - 0.8}] [expr {$da_x + 0.21}] [expr {$height - 1.0}]
-    set db_head [expr {$div_y + 7.97 + 0.565 - 1.08}]
-    set db_end [expr {$db_x + 2 * 0.83}]
+    set db_head [expr {$div_y + $seg_b + 0.565 - 1.08}]
+    set db_end [expr {$db_x + ($db_n - 1) * 0.83}]
     stack $db_end $db_head li metal2 0.17 1.6
     lassign [ring xdb] cx cy rx
     set ring_x [expr {$cx + $rx}]
@@ -371,7 +526,16 @@ proc draw_bank {} {
     # Pins
     # --------------------------------------------------------------------------
 
-    terminal pins RFIN {*}$rfin
+    terminal pins $input {*}$rf
     rails pins $width $height 2.0
     return [dict merge $pins $inner]
+}
+
+# ------------------------------------------------------------------------------
+# Leaf: bank
+# ------------------------------------------------------------------------------
+
+proc draw_bank {} {
+    global here
+    return [mim_bank bank [file join $here .. netlist bank.sp] RFIN nor 1]
 }

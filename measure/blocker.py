@@ -16,7 +16,8 @@ PAR_KEYS = ("f_tone_hz", "f_block_hz", "tone_emf_v", "rs_ohm", "lead_ns", "windo
             "alone_emf_v")
 
 BANK_NETLIST       = Path(__file__).resolve().parent.parent / "netlist" / "bank.sp"
-FIXTURE_NODES      = {"v(rfin)": "RFIN", "v(c0pin)": "CODE0", "v(c1pin)": "CODE1", "v(tpin)": "TRIM", "v(vddlna)": "VDD", "0": "VSS"}
+FIXTURE_NODES      = {"v(rfin)": "RFIN", "v(c0pin)": "CODE0", "v(c1pin)": "CODE1", "v(tpin)": "TRIM", "v(bpin)": "BAND",
+                      "v(vddlna)": "VDD", "0": "VSS"}
 INNER_NODE         = re.compile(r"v\(xdut\.xbank[._](\w+)\)")
 TERMINALS          = (("sky130_fd_pr__nfet", ("d", "g", "s", "b")),
                       ("sky130_fd_pr__pfet", ("d", "g", "s", "b")),

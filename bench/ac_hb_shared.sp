@@ -1,0 +1,22 @@
+krabalunfront single-antenna ac bench, high band
+* ==============================================================================
+* ac_hb_shared.sp   high-band coverage, one antenna feeding both coils
+* ==============================================================================
+
+.param code0=0 code1=0 band=1
+.include ../netlist/krabalunfront.sp
+.include fixture_shared.sp
+
+vdd   vdd   0     {vdd}
+
+vemf  emf   0     dc 0 ac 1
+vc0   code0 0     {code0*vdd}
+vc1   code1 0     {code1*vdd}
+
+.control
+set num_threads=1
+set band_lo = 500
+set band_hi = 800
+.include ac_codes.sp
+.endc
+.end

@@ -185,3 +185,27 @@ Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler of the first band kept 
 The gate also moved the front end's distortion. The IM3 product of the two-tone runs turned to 87 deg from the fundamental at ss_hot (tones of -40 dBm, extracted), where the model's real cubic has no sign, and to 59 and 35 deg at ss_cold, where the fitted model missed the transistors' IIP3 by 0.60 dB at -35 dBm. The model bench therefore gave no value at two corners, and the locked model row failed in `signoff run`. With the NMOS switch the same runs read 55 and 45 deg at ss_hot and 48 and 28 deg at ss_cold, and the model agreed within 0.22 dB (schematic sampler, model bench).
 
 Fix: the sampler keeps the specification's 60 um NMOS switch, drawn as a cell of its own, and the bench's clock driver is a chain of three inverters ending in 36 and 72 um. The datasheet states that the downconverter must drive the samplers with edges at least as fast. The clocked gain stays a record (`make sampler`), since the specification holds the samplers in track.
+
+## 26 The band switch at mid-rail
+
+The high band shares X1, the unit stage and the output stage with the first band, so each band's transconductor must leave X1 when it is off and draw no current. Three ways were tried, on the schematic with the ac and ac_hb benches (36 nH coil, high-band bank, both transconductors present).
+
+| attempt | what it gave |
+|---|---|
+| a transmission gate (N 30 um, P 60 um) between each transconductor's drains and X1, the off gate held low through Rb | the switch sits near mid-rail, where it has about 0.1 V of overdrive at ss_hot, and widening it brought its own capacitance. The first band's lowest peak fell from 24.12 to 23.02 dB at ss_hot whatever its width |
+| a 400 um pfet_01v8 header in the P source, the off gate held low | 0.15 dB of the first band's gain, but the off path's P device is on with its source open and hangs the header's drain junction on X1. The first band lost a further 0.46 dB to the off high-band path at ss_hot, and the high band up to 1.0 dB to the off first-band path at tt |
+| an nfet_01v8 footer in the N source (192 um for the first band, 256 um for the high band), the off gate held high through Rb | 23.65 dB for the first band's lowest peak at ss_hot and 22.00 to 23.22 dB in the high band at tt before the bank was re-sized, against 23.51 and 21.87 to 22.75 dB with the header |
+
+Fix: the footer. A gate held high through Rb floats Cc exactly as one held low does, and the on device of the off path is then the N one, whose open source carries a junction a third of the header's for the same resistance.
+
+## 27 The band switch's bias path slowed start-up
+
+Rb was first switched to X1 by a 1 um nfet_01v8_lvt alone. Near mid-rail at ss_hot it adds enough resistance to the self-bias loop that the first band's start-up grew from 0.64 to 1.03 us (startup bench, schematic), with the outputs settling last. Shorting the switch restored 0.64 us, and a 5 um switch gave 0.70 us.
+
+Fix: a transmission gate (N 2 um, P 4 um, L 0.35 um), which restores 0.64 us at ss_hot and gives 0.61 us at ss_cold. The high band's coupling capacitor was cut from 8 to 6 pF for the same reason, because the self-bias time constant grows with it (startup_hb at ss_hot, 2.0 us with 8 pF and the 1 um switch).
+
+## 28 The balance share of the high band first moved the wrong way
+
+The balance of the first band, tuned for 480 MHz, reads -2.5 to +1.1 deg at 800 MHz over the five corners with the band switches present (balun_hb bench, schematic, no mismatch). Two shares were first tried that slow XP, on the reading of the plan's spread: a gate capacitor on XP of 8 um by 0.5 um switched by its channel (-4.1 to -0.2 deg), and a third of the transmission gate beside R_d switched out (-3.6 to +0.3 deg). Both moved the centre the wrong way, because it already lay below zero.
+
+Fix: a sixth more gate (2 and 4 um) switched in with BAND high, which quickens XP and reads -2.1 to +1.4 deg at 800 MHz, and leaves the first band's devices as they were.
