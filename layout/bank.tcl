@@ -295,6 +295,10 @@ proc mim_bank {cell netlist input gate fixed} {
     set pu0_n 47
     set seg1 [meander $netlist xpu1 $pu1_x $pu1_y $pu1_n]
     set pu0_x [expr {([lindex $riser_x 0] + [lindex $riser_x 1]) / 2.0 - 0.74}]
+
+    # A small unit lowers the band into sw1's ring, so it keeps the poly
+    # resistor's 0.48 um from the ring's diffusion.
+    set pu0_y [expr {max($pu0_y, [dict get $sw1 yt] + 0.75)}]
     set seg0 [meander $netlist xpu0 $pu0_x $pu0_y $pu0_n]
 
     # xpu1: PB at the first segment's foot, S1 at the last segment's head.

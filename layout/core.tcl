@@ -117,25 +117,28 @@ proc draw_top {} {
     load krabalunfront -force
     edit
 
-    # first band in a row, high band under its bank and input stage
+    # first band in a row, high band under its bank and input stage, each
+    # column as wide as its wider leaf
     set x 0
     set hmax 0
+    set hlow 0
     foreach leaf $upper {
+        set span [dict get $pins($leaf) width]
+        foreach low $lower {
+            if {$column($low) eq $leaf} {
+                set at($low) $x
+                place $low $x 0 v
+                set span [expr {max($span, [dict get $pins($low) width])}]
+                set hlow [expr {max($hlow, [dict get $pins($low) height])}]
+                set lowend [expr {$x + [dict get $pins($low) width]}]
+            }
+        }
         set at($leaf) $x
         place $leaf $x 0
-        set x [expr {$x + [dict get $pins($leaf) width] + $gap}]
+        set x [expr {$x + $span + $gap}]
         set hmax [expr {max($hmax, [dict get $pins($leaf) height])}]
     }
     set width [expr {$x - $gap}]
-    set x 0
-    set hlow 0
-    foreach leaf $lower {
-        set at($leaf) [expr {max($x, $at($column($leaf)))}]
-        place $leaf $at($leaf) 0 v
-        set x [expr {$at($leaf) + [dict get $pins($leaf) width] + $gap}]
-        set hlow [expr {max($hlow, [dict get $pins($leaf) height])}]
-    }
-    set lowend [expr {$x - $gap}]
     foreach leaf $upper { set flip($leaf) "" }
     foreach leaf $lower { set flip($leaf) v }
 

@@ -17,16 +17,16 @@ xswt  ST GT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.15 nf=32
 xput  PB   ST VSS sky130_fd_pr__res_high_po w=0.35 l=142.3            $ 139 kOhm
 
 * branch 0, one unit
-xcu0  S0   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2           $ unit 0.48 pF, bottom plate on RFIN_HB
-xsw0  S0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6
-+ ad={0.145*60*7/6} as={0.145*60*7/6} pd={7*10.29} ps={7*10.29}       $ 12 Ohm on, branch Q near 35 at 650 MHz
+xcu0  S0   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5           $ unit 0.48 pF, bottom plate on RFIN_HB
+xsw0  S0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8
++ ad={0.145*80*9/8} as={0.145*80*9/8} pd={9*10.29} ps={9*10.29}       $ 12 Ohm on, branch Q near 35 at 650 MHz
 xpu0  PB   S0 VSS sky130_fd_pr__res_high_po w=0.35 l=237.6            $ 232 kOhm, 140 ns with the unit
 
 * branch 1, two units
-xcu1a S1   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
-xcu1b S1   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=15.2 l=15.2
-xsw1  S1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12
-+ ad={0.145*120*13/12} as={0.145*120*13/12} pd={13*10.29} ps={13*10.29}  $ 6 Ohm on, same Q as branch 0
+xcu1a S1   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcu1b S1   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xsw1  S1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16
++ ad={0.145*160*17/16} as={0.145*160*17/16} pd={17*10.29} ps={17*10.29}  $ 6 Ohm on, same Q as branch 0
 xpu1  PB   S1 VSS sky130_fd_pr__res_high_po w=0.35 l=118.8            $ 116 kOhm, same time constant
 
 * open-node bias
