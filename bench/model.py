@@ -11,6 +11,7 @@ import signal
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -22,25 +23,22 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError, read_pairs
 from measure import model_fit, nf, twotone
 
-FIXTURE   = ROOT / "bench" / "fixture.sp"
-TWOTONE   = ROOT / "bench" / "twotone.sp"
-MODEL     = ROOT / "model" / "krabalunfront.sv"
-TESTBENCH = ROOT / "model" / "testbench.cpp"
-CELLS     = ("krabalunfront", "sampler")
-LEAVES    = ("bank", "lna_in", "lna_inv", "lna_out")
-CODES     = range(4)
+FIXTURE    = ROOT / "bench" / "fixture.sp"
+FIXTURE_HB = ROOT / "bench" / "fixture_hb.sp"
+TWOTONE    = ROOT / "bench" / "twotone.sp"
+TWOTONE_HB = ROOT / "bench" / "twotone_hb.sp"
+MODEL      = ROOT / "model" / "krabalunfront.sv"
+TESTBENCH  = ROOT / "model" / "testbench.cpp"
+CELLS      = ("krabalunfront", "sampler")
+LEAVES     = ("bank", "bank_hb", "lna_in", "gm_hb", "lna_inv", "lna_out")
+CODES      = range(4)
 
 SWEEP_LOW   = 150e6       # peak search, as the ac bench
 SWEEP_HIGH  = 1e9
 SWEEP_STEP  = 1e6
-NOISE_HZ    = 403.5e6
-# Fit levels, dBm available each tone, tried from the lowest until two give
-# IM3 above the two-tone floor. A core of lower gain is more linear, and its
-# products can sit in the floor at -40 dBm.
-TONE_LEVELS = (-40.0, -35.0, -30.0, -25.0)
 RS_OHM      = 50.0
 
-SAMPLE_HZ     = 20e9      # 50 ps step, 13 samples a period at three times the 482 MHz peak
+SAMPLE_HZ     = 20e9      # 50 ps step, 8 samples a period at three times the high band's 840 MHz peak
 IMPULSE_V     = 1e-3
 IMPULSE_STEPS = 200000    # 10 us, bins of 100 kHz
 NOISE_STEPS   = 2 ** 20
@@ -57,6 +55,32 @@ SIDES              = ("low", "high")    # IM3 below the lower tone, then above t
 
 class BenchError(Exception):
     pass
+
+
+class Band(NamedTuple):
+    name: str
+    level: int              # of the BAND pin
+    tag: str                # in figure and parameter names
+    pin: str                # the tank's node at the RF pin
+    fixture: Path
+    twotone: Path
+    select_hz: float        # code selection and .noise
+    tone_levels: tuple      # dBm available each tone, tried from the lowest
+    fit_levels: int         # two for a3 and a5, one for a3 alone
+    max_step: str           # of the fit's two-tone transient, empty for the bench's own
+
+
+# The first band tries levels until two give IM3 above the two-tone floor. A
+# core of lower gain is more linear, and its products can sit in the floor at
+# -40 dBm. The high band fits a3 alone at one level, so that it costs one
+# two-tone run, and takes steps of up to 10 ps in place of the bench's 2 ps.
+# That cut the run to a quarter of its CPU time and moved IIP3 by less than
+# 0.005 dB at tt, ss_cold and ff_cold.
+FIRST_BAND = Band("first band", 0, "",    "rfin",    FIXTURE,    TWOTONE,    403.5e6, (-40.0, -35.0, -30.0, -25.0), 2, "")
+HIGH_BAND  = Band("high band",  1, "_hb", "rfin_hb", FIXTURE_HB, TWOTONE_HB, 650e6,   (-40.0, -35.0, -30.0),        1, "10p")
+BANDS      = (FIRST_BAND, HIGH_BAND)
+
+UNITS = ("_db_per_db", "_nv_rthz", "_per_v2", "_per_v4", "_mhz", "_deg", "_dbm", "_dbc", "_db")
 
 
 # ------------------------------------------------------------------------------
@@ -76,12 +100,12 @@ def headed(title, body, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
-def response_deck(header, netlist):
-    """.ac of RFIN and the outputs at every code, then .noise at 403.5 MHz."""
+def response_deck(band, header, netlist):
+    """.ac of the band's RF pin and the outputs at every code, then .noise at the band's selection frequency."""
     points = round((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP) + 1
     circuit = "\n".join([
         ".param code0=0 code1=0",
-        spliced(FIXTURE),
+        spliced(band.fixture),
         "",
         "vdd   vdd   0     {vdd}",
         "vemf  emf   0     dc 0 ac 1",
@@ -99,26 +123,26 @@ def response_deck(header, netlist):
         "  alterparam code1 = $&b1",
         "  reset",
         f"  ac lin {points} {SWEEP_LOW:g} {SWEEP_HIGH:g}",
-        "  wrdata code$k/ac.txt v(rfin) v(outp) v(outn)",
+        f"  wrdata code$k/ac.txt v({band.pin}) v(outp) v(outn)",
         "",
         "* source at 290 K, by dtemp as in the noise bench",
         "  op",
         "  let offset = 16.85 - v(temp_c)",
         "  alter rs dtemp = $&offset",
-        f"  ac lin 1 {NOISE_HZ:g} {NOISE_HZ:g}",
+        f"  ac lin 1 {band.select_hz:g} {band.select_hz:g}",
         "  let gain = db(v(outp) - v(outn))",
         f'  echo "rs_ohm = {RS_OHM:g}" > code$k/noise.par',
         '  echo "t_source_k = 290" >> code$k/noise.par',
-        f'  echo "freq_hz = {NOISE_HZ:g}" >> code$k/noise.par',
+        f'  echo "freq_hz = {band.select_hz:g}" >> code$k/noise.par',
         '  echo "gain_db = $&gain" >> code$k/noise.par',
         '  echo "source = rs" >> code$k/noise.par',
-        f"  noise v(outp,outn) vemf lin 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
+        f"  noise v(outp,outn) vemf lin 1 {band.select_hz:g} {band.select_hz:g} 1",
         "  print all > code$k/noise.dat",
         "end",
         ".endc",
         ".end"]
-    return headed("krabalunfront model bench, response per code", circuit + "\n\n" + "\n".join(control),
-                  header, netlist)
+    return headed(f"krabalunfront model bench, {band.name} response per code",
+                  circuit + "\n\n" + "\n".join(control), header, netlist)
 
 
 def emf_for(pin_dbm):
@@ -126,12 +150,16 @@ def emf_for(pin_dbm):
     return math.sqrt(8 * RS_OHM * 1e-3 * 10 ** (pin_dbm / 10))
 
 
-def twotone_deck(level, header, netlist):
-    """The two-tone bench at another tone level, on the netlist's core."""
-    body = without_parent(spliced(TWOTONE))
+def twotone_deck(band, level, header, netlist):
+    """The band's two-tone bench at another tone level, on the netlist's core."""
+    body = without_parent(spliced(band.twotone))
     body, count = re.subn(r"\batone=\S+", f"atone={emf_for(level):.6e}", body)
     if count != 1:
-        raise BenchError("the spliced two-tone deck has no single 'atone=' parameter")
+        raise BenchError(f"the spliced deck {band.twotone.name} has no single 'atone=' parameter")
+    if band.max_step:
+        body, count = re.subn(r"^(\s*tran(\s+\S+){3}\s+)\S+", rf"\g<1>{band.max_step}", body, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError(f"the spliced deck {band.twotone.name} has no single 'tran' line with a largest step")
     body = re.sub(r"^\* two tones of .*$", f"* two tones of {level:g} dBm available each", body, flags=re.MULTILINE)
     title, rest = body.split("\n", 1)
     return headed(f"{title}, {level:g} dBm", rest, header, netlist)
@@ -179,7 +207,7 @@ def fit_code(folder):
     noise_par = read_pairs(folder / "noise.par", text_keys=("source",))
     return {
         "freq": freq, "diff": diff,
-        "peak_hz": f_peak, "gain_peak_db": gain_db, "gain_403_db": noise_par["gain_db"],
+        "peak_hz": f_peak, "gain_peak_db": gain_db, "gain_select_db": noise_par["gain_db"],
         "tank": tank, "lna": lna,
         "balun_db": balun_db, "balun_deg": balun_deg,
         "nf_db": noise["nf_db"], "noise_v_rthz": model_fit.noise_density(noise["nf_db"], noise_par["rs_ohm"]),
@@ -239,34 +267,37 @@ def finish_build(build, folder):
     return binary
 
 
-def write_parameters(path, fits, odd, noise_on):
+def write_parameters(path, fitted, noise_on):
     lines = [("sample_hz", SAMPLE_HZ), ("noise_on", int(noise_on)), ("noise_seed", NOISE_SEED)]
-    for code in CODES:
-        fit = fits[code]
-        lines += [(f"{name}_code{code}", value) for name, value in (
-            ("tank_f0_hz",      fit["tank"]["f0_hz"]),
-            ("tank_q",          fit["tank"]["q"]),
-            ("tank_gain",       fit["tank"]["gain"]),
-            ("lna_gain",        fit["lna"]["gain"]),
-            ("lna_fn_hz",       fit["lna"]["f0_hz"]),
-            ("lna_q",           fit["lna"]["q"]),
-            ("a3_per_v2",       odd[0]),
-            ("a5_per_v4",       odd[1]),
-            ("noise_v_rthz",    fit["noise_v_rthz"]),
-            ("balun_gain_db",   fit["balun_db"]),
-            ("balun_phase_deg", fit["balun_deg"]),
-            ("balun_hz",        fit["peak_hz"]))]
+    for band, each in zip(BANDS, fitted):
+        a3, a5 = each["odd"]
+        for code in CODES:
+            fit = each["fits"][code]
+            lines += [(f"{name}{band.tag}_code{code}", value) for name, value in (
+                ("tank_f0_hz",      fit["tank"]["f0_hz"]),
+                ("tank_q",          fit["tank"]["q"]),
+                ("tank_gain",       fit["tank"]["gain"]),
+                ("lna_gain",        fit["lna"]["gain"]),
+                ("lna_fn_hz",       fit["lna"]["f0_hz"]),
+                ("lna_q",           fit["lna"]["q"]),
+                ("a3_per_v2",       a3),
+                ("a5_per_v4",       a5),
+                ("noise_v_rthz",    fit["noise_v_rthz"]),
+                ("balun_gain_db",   fit["balun_db"]),
+                ("balun_phase_deg", fit["balun_deg"]),
+                ("balun_hz",        fit["peak_hz"]))]
     path.write_text("".join(f"{name} = {float(value):.17g}\n" for name, value in lines))
 
 
 def run_model(binary, folder, name, parameters, segments):
-    """Runs the model on segments of (code, emf samples), each after a reset; returns (outp, outn) per segment."""
+    """Runs the model on segments of (band, code, emf samples), each after a reset; returns (outp, outn) per segment."""
     records = []
-    for code, emf in segments:
-        block = numpy.zeros((len(emf) + 1, 3))
+    for band, code, emf in segments:
+        block = numpy.zeros((len(emf) + 1, 4))
         block[0, 0] = 1
-        block[:, 1] = code
-        block[1:, 2] = emf
+        block[:, 1] = band
+        block[:, 2] = code
+        block[1:, 3] = emf
         records.append(block)
     stimulus, response = folder / f"{name}.in", folder / f"{name}.out"
     numpy.concatenate(records).tofile(stimulus)
@@ -315,26 +346,27 @@ def model_two_tone(folder, point, time, diff, response):
 # Steps
 # ------------------------------------------------------------------------------
 
-def transistor_fits(header, netlist, run_dir):
-    """Fits of every code, and the code of highest gain at 403.5 MHz."""
-    folder = run_dir / "response"
+def transistor_fits(band, header, netlist, run_dir):
+    """Fits of every code, and the code of highest gain at the band's selection frequency."""
+    folder = run_dir / f"response{band.tag}"
     outputs = [f"code{code}/{name}" for code in CODES for name in ("ac.txt", "noise.par", "noise.dat")]
     for code in CODES:
         (folder / f"code{code}").mkdir(parents=True, exist_ok=True)
-    simulate(folder, response_deck(header, netlist), outputs)
+    simulate(folder, response_deck(band, header, netlist), outputs)
     fits = [fit_code(folder / f"code{code}") for code in CODES]
-    return fits, max(CODES, key=lambda code: fits[code]["gain_403_db"])
+    return fits, max(CODES, key=lambda code: fits[code]["gain_select_db"])
 
 
-def odd_fit(header, netlist, run_dir, fits, best):
-    """a3 and a5 from the two-tone bench at both tone levels, on the selected code."""
+def odd_fit(band, header, netlist, run_dir, fits, best):
+    """a3 and a5 from the two-tone bench at two tone levels, or a3 alone at one, on the selected code."""
     points = []
-    for level in TONE_LEVELS:
-        folder = run_dir / f"twotone_{-level:g}dbm"
-        code = selected_code(simulate(folder, twotone_deck(level, header, netlist), ("twotone.par", "twotone.dat")))
+    for level in band.tone_levels:
+        folder = run_dir / f"twotone{band.tag}_{-level:g}dbm"
+        deck = twotone_deck(band, level, header, netlist)
+        code = selected_code(simulate(folder, deck, ("twotone.par", "twotone.dat")))
         if code != best:
-            raise BenchError(f"the two-tone deck selected code {code}, "
-                             f"but code {best} has the highest .ac gain at 403.5 MHz")
+            raise BenchError(f"the two-tone deck selected code {code}, but code {best} has the highest "
+                             f".ac gain at {band.select_hz / 1e6:g} MHz")
         try:
             points.append(two_tone_point(folder, level, fits[code]))
         except MeasureError as error:
@@ -342,14 +374,15 @@ def odd_fit(header, netlist, run_dir, fits, best):
                 raise
             print(f"fit level {level:g} dBm left out: {error}")
             continue
-        if len(points) == 2:
+        if len(points) == band.fit_levels:
             break
-    if len(points) < 2:
-        raise BenchError(f"fewer than two of the levels {', '.join(f'{level:g}' for level in TONE_LEVELS)} dBm "
-                         "give IM3 above the two-tone floor")
+    if len(points) < band.fit_levels:
+        raise BenchError(f"{len(points)} of the levels {', '.join(f'{level:g}' for level in band.tone_levels)} dBm "
+                         f"give IM3 above the two-tone floor in the {band.name}, {band.fit_levels} needed")
 
     sign = model_fit.im3_sign(points[0]["phase_deg"])
-    odd = model_fit.fit_odd_terms([dict(point, ratio=sign * point["ratio"]) for point in points])
+    signed = [dict(point, ratio=sign * point["ratio"]) for point in points]
+    odd = model_fit.fit_odd_terms(signed) if band.fit_levels == 2 else (model_fit.fit_cubic(signed[0]), 0.0)
     for point in points:
         terms = model_fit.odd_products(point["near"], point["far"])
         if not point["near"] + odd[0] * terms["f3"] + odd[1] * terms["f5"] > 0:
@@ -357,32 +390,49 @@ def odd_fit(header, netlist, run_dir, fits, best):
     return points, odd
 
 
-def model_runs(binary, model_dir, fits, best, points, odd):
-    """Impulse per code and both tone pairs with noise off, then a noise record at the selected code."""
+def fit_band(band, header, netlist, run_dir):
+    fits, best = transistor_fits(band, header, netlist, run_dir)
+    points, odd = odd_fit(band, header, netlist, run_dir, fits, best)
+    return {"fits": fits, "best": best, "points": points, "odd": odd}
+
+
+def spectrum(outp, outn):
+    freq, gain_p = model_fit.impulse_response(outp, IMPULSE_V, SAMPLE_HZ)
+    _, gain_n = model_fit.impulse_response(outn, IMPULSE_V, SAMPLE_HZ)
+    return {"freq": freq, "gain_p": gain_p, "gain_n": gain_n, "gain": gain_p - gain_n, "impulse": outp - outn}
+
+
+def model_runs(binary, model_dir, fitted):
+    """Per band, an impulse per code and the fitted tone pairs with noise off, then a noise record at the selected code."""
     quiet, noisy = model_dir / "quiet.par", model_dir / "noisy.par"
-    write_parameters(quiet, fits, odd, noise_on=False)
-    write_parameters(noisy, fits, odd, noise_on=True)
+    write_parameters(quiet, fitted, noise_on=False)
+    write_parameters(noisy, fitted, noise_on=True)
 
     impulse = numpy.zeros(IMPULSE_STEPS)
     impulse[0] = IMPULSE_V
-    tones = [tone_pair(point["par"]) for point in points]
-    outputs = run_model(binary, model_dir, "quiet", quiet,
-                        [(code, impulse) for code in CODES] + [(best, emf) for _, emf in tones])
-    (noise_p, noise_n), = run_model(binary, model_dir, "noisy", noisy, [(best, numpy.zeros(NOISE_STEPS))])
+    tones, quiet_segments, noisy_segments = [], [], []
+    for band, fit in zip(BANDS, fitted):
+        pairs = [tone_pair(point["par"]) for point in fit["points"]]
+        tones.append(pairs)
+        quiet_segments += [(band.level, code, impulse) for code in CODES]
+        quiet_segments += [(band.level, fit["best"], emf) for _, emf in pairs]
+        noisy_segments.append((band.level, fit["best"], numpy.zeros(NOISE_STEPS)))
+    quiet_outputs = iter(run_model(binary, model_dir, "quiet", quiet, quiet_segments))
+    noisy_outputs = iter(run_model(binary, model_dir, "noisy", noisy, noisy_segments))
 
-    responses = []
-    for outp, outn in outputs[:len(CODES)]:
-        freq, gain_p = model_fit.impulse_response(outp, IMPULSE_V, SAMPLE_HZ)
-        _, gain_n = model_fit.impulse_response(outn, IMPULSE_V, SAMPLE_HZ)
-        responses.append({"freq": freq, "gain_p": gain_p, "gain_n": gain_n, "gain": gain_p - gain_n,
-                          "impulse": outp - outn})
-
-    two_tone = []
-    for point, (time, _), (outp, outn) in zip(points, tones, outputs[len(CODES):]):
-        folder = model_dir / f"twotone_{-point['level']:g}dbm"
-        two_tone.append(model_two_tone(folder, point, time, outp - outn, responses[best]))
-    density = model_fit.output_density(noise_p - noise_n, responses[best]["impulse"], IMPULSE_V, SAMPLE_HZ)
-    return responses, two_tone, density
+    runs = []
+    for band, fit, pairs in zip(BANDS, fitted, tones):
+        responses = [spectrum(*next(quiet_outputs)) for _ in CODES]
+        selected = responses[fit["best"]]
+        two_tone = []
+        for point, (time, _) in zip(fit["points"], pairs):
+            outp, outn = next(quiet_outputs)
+            folder = model_dir / f"twotone{band.tag}_{-point['level']:g}dbm"
+            two_tone.append(model_two_tone(folder, point, time, outp - outn, selected))
+        noise_p, noise_n = next(noisy_outputs)
+        density = model_fit.output_density(noise_p - noise_n, selected["impulse"], IMPULSE_V, SAMPLE_HZ)
+        runs.append({"responses": responses, "two_tone": two_tone, "density": density})
+    return runs
 
 
 # ------------------------------------------------------------------------------
@@ -403,7 +453,8 @@ def transistor_rows(header, netlist, run_dir, points, best):
         if level in folders:
             continue
         folder = run_dir / f"twotone_{-level:g}dbm"
-        code = selected_code(simulate(folder, twotone_deck(level, header, netlist), ("twotone.par", "twotone.dat")))
+        deck = twotone_deck(FIRST_BAND, level, header, netlist)
+        code = selected_code(simulate(folder, deck, ("twotone.par", "twotone.dat")))
         if code != best:
             raise BenchError(f"the two-tone deck selected code {code} at {level:g} dBm, code {best} expected")
 
@@ -424,8 +475,9 @@ def model_rows(binary, model_dir, best, par):
     """Two tones at every model level, then the lower tone alone up the compression sweep, noise off."""
     time, unit = tone_pair(dict(par, emf_v=1.0))
     single = numpy.sin(2 * numpy.pi * par["f1_hz"] * time)
-    segments = ([(best, emf_for(level) * unit) for level in MODEL_LEVELS]
-                + [(best, emf_for(level) * single) for level in COMPRESSION_LEVELS])
+    band = FIRST_BAND.level
+    segments = ([(band, best, emf_for(level) * unit) for level in MODEL_LEVELS]
+                + [(band, best, emf_for(level) * single) for level in COMPRESSION_LEVELS])
     outputs = run_model(binary, model_dir, "linearity", model_dir / "quiet.par", segments)
 
     rows = []
@@ -470,22 +522,30 @@ def linearity(header, netlist, run_dir, binary, points, best):
 # Figures
 # ------------------------------------------------------------------------------
 
+def figure(name, band):
+    """A figure's name in the band, the high band's tag going before the unit (gain_peak_hb_db)."""
+    for unit in UNITS:
+        if name.endswith(unit):
+            return name[:-len(unit)] + band.tag + unit
+    return name + band.tag
+
+
 def show(name, value, form=".4f"):
     print(f"{name} = {value:{form}}")
 
 
-def report_code(code, fit, response):
+def report_code(band, code, fit, response):
     freq, gain = response["freq"], response["gain"]
     on_grid = numpy.abs(freq / SWEEP_STEP - numpy.round(freq / SWEEP_STEP)) < 1e-6
     f_peak, peak_db = model_fit.peak(freq[on_grid], gain[on_grid], SWEEP_LOW, SWEEP_HIGH)
     bins = numpy.round(fit["freq"] / (freq[1] - freq[0])).astype(int)
-    band = numpy.abs(model_fit.decibels(gain[bins] / fit["diff"]))
+    band_err = numpy.abs(model_fit.decibels(gain[bins] / fit["diff"]))
     at_peak = int(round(fit["peak_hz"] / (freq[1] - freq[0])))
     balun_db, balun_deg = model_fit.balun_error(response["gain_p"][at_peak], response["gain_n"][at_peak])
     tank, lna = fit["tank"], fit["lna"]
     tank_peak = numpy.abs(model_fit.low_pass_response(fit["freq"], tank["gain"], tank["f0_hz"], tank["q"])).max()
 
-    print(f"code = {code}")
+    show(figure("code", band), code, "d")
     for name, value, form in (
             ("gain_peak_db",          fit["gain_peak_db"],             ".4f"),
             ("peak_mhz",              fit["peak_hz"] / 1e6,            ".1f"),
@@ -501,40 +561,55 @@ def report_code(code, fit, response):
             ("balun_gain_db",         fit["balun_db"],                 ".4f"),
             ("balun_phase_deg",       fit["balun_deg"],                ".4f"),
             ("model_peak_mhz",        f_peak / 1e6,                    ".1f"),
-            ("model_band_err_db",     band.max(),                      ".4f"),
+            ("model_band_err_db",     band_err.max(),                  ".4f"),
             ("model_balun_gain_db",   balun_db,                        ".4f"),
             ("model_balun_phase_deg", balun_deg,                       ".4f")):
-        show(f"{name}_code{code}", value, form)
-    show("model_peak_gain_db", peak_db)
+        show(f"{figure(name, band)}_code{code}", value, form)
+    show(figure("model_peak_gain_db", band), peak_db)
     return peak_db
 
 
-def report_odd(best, points, odd, two_tone):
-    print(f"a3 and a5 are fitted at code {best}, the code selected for 403.5 MHz, and applied at every code")
-    show("fit_code", best, "d")
+def report_odd(band, best, points, odd, two_tone):
+    terms = "a3 and a5 are" if len(points) == 2 else "a3 alone is"
+    print(f"{terms} fitted at code {best}, the code selected for {band.select_hz / 1e6:g} MHz, "
+          f"and applied at every code of the {band.name}")
+    show(figure("fit_code", band), best, "d")
     for point, model in zip(points, two_tone):
-        show("tone_dbm",            point["level"], ".1f")
-        show("im3_dbc",             point["im3_dbc"], ".3f")
-        show("im3_phase_deg",       point["phase_deg"], ".1f")
-        show("transistor_iip3_dbm", point["figures"]["iip3_dbm"], ".3f")
-        show("model_iip3_dbm",      model["iip3_dbm"], ".3f")
-    low, high = points
-    rise = (high["level"] + high["im3_dbc"]) - (low["level"] + low["im3_dbc"])
-    show("im3_slope_db_per_db", rise / (high["level"] - low["level"]), ".3f")
-    show("a3_per_v2",           odd[0], ".5g")
-    show("a5_per_v4",           odd[1], ".5g")
+        show(figure("tone_dbm", band),            point["level"], ".1f")
+        show(figure("im3_dbc", band),             point["im3_dbc"], ".3f")
+        show(figure("im3_phase_deg", band),       point["phase_deg"], ".1f")
+        show(figure("transistor_iip3_dbm", band), point["figures"]["iip3_dbm"], ".3f")
+        show(figure("model_iip3_dbm", band),      model["iip3_dbm"], ".3f")
+    if len(points) == 2:
+        low, high = points
+        rise = (high["level"] + high["im3_dbc"]) - (low["level"] + low["im3_dbc"])
+        show(figure("im3_slope_db_per_db", band), rise / (high["level"] - low["level"]), ".3f")
+    show(figure("a3_per_v2", band), odd[0], ".5g")
+    if len(points) == 2:
+        show(figure("a5_per_v4", band), odd[1], ".5g")
 
     for point, model in zip(points, two_tone):
         miss = model["iip3_dbm"] - point["figures"]["iip3_dbm"]
         if not abs(miss) <= SELF_CHECK_DB:
-            raise BenchError(f"the model's IIP3 at {point['level']:g} dBm misses the transistors' by {miss:.2f} dB")
+            raise BenchError(f"the model's IIP3 at {point['level']:g} dBm in the {band.name} "
+                             f"misses the transistors' by {miss:.2f} dB")
 
 
-def report_noise(best, fit, density):
-    show("model_noise_nv_rthz", density * 1e9)
+def report_noise(band, best, fit, density):
+    show(figure("model_noise_nv_rthz", band), density * 1e9)
     miss = 20 * math.log10(density / fit["noise_v_rthz"])
     if not abs(miss) <= SELF_CHECK_DB:
-        raise BenchError(f"the model's noise at code {best} misses its own parameter by {miss:.2f} dB")
+        raise BenchError(f"the model's noise at code {best} of the {band.name} misses its own parameter by {miss:.2f} dB")
+
+
+def report_band(band, fitted, run):
+    fits, best = fitted["fits"], fitted["best"]
+    model_db = [report_code(band, code, fits[code], run["responses"][code]) for code in CODES]
+    report_odd(band, best, fitted["points"], fitted["odd"], run["two_tone"])
+    report_noise(band, best, fits[best], run["density"])
+    error, code = model_fit.largest_error(model_db, [fit["gain_peak_db"] for fit in fits])
+    print(f"largest peak gain difference of the {band.name} at code {code}")
+    show(figure("peak_gain_err_db", band), error)
 
 
 # ------------------------------------------------------------------------------
@@ -563,25 +638,21 @@ def bench(header, netlist, run_dir):
     model_dir = run_dir / "model"
     build = start_build(model_dir)
     try:
-        fits, best = transistor_fits(header, netlist, run_dir)
-        points, odd = odd_fit(header, netlist, run_dir, fits, best)
+        fitted = [fit_band(band, header, netlist, run_dir) for band in BANDS]
         binary = finish_build(build, model_dir)
-        responses, two_tone, density = model_runs(binary, model_dir, fits, best, points, odd)
+        runs = model_runs(binary, model_dir, fitted)
     finally:
         if build.poll() is None:
             os.killpg(build.pid, signal.SIGTERM)
             build.wait()
 
-    model_db = [report_code(code, fits[code], responses[code]) for code in CODES]
-    report_odd(best, points, odd, two_tone)
-    report_noise(best, fits[best], density)
-    error, code = model_fit.largest_error(model_db, [fit["gain_peak_db"] for fit in fits])
-    print(f"largest peak gain difference at code {code}")
-    show("peak_gain_err_db", error)
+    for band, each, run in zip(BANDS, fitted, runs):
+        report_band(band, each, run)
 
     # The sweep comes after every figure, so that its failure leaves them in the log.
     if sweep:
-        linearity(header, netlist, run_dir, binary, points, best)
+        first = fitted[0]
+        linearity(header, netlist, run_dir, binary, first["points"], first["best"])
 
 
 def main():

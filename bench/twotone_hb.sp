@@ -41,7 +41,7 @@ echo "ac_gain2_db = $&g2" >> twotone.par
 * Cc and Rb start-up tail to fall below the IM3 products
 option reltol=1e-5
 save outp outn
-tran 2p 300e-9 0 2p
+tran 10p 300e-9 0 10p
 linearize v(outp) v(outn)
 let vd = v(outp) - v(outn)
 wrdata twotone.dat vd
