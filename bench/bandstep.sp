@@ -9,7 +9,7 @@ krabalunfront bandstep bench
 * picks for 403.5 MHz and for 650 MHz at tt.
 
 .param flow=403.5e6 fhigh={1.6*403.5e6} atone=632.5e-6
-.param tup=0.2u thold=1.5u tedge=100p
+.param tup=0.2u thold=1.2u tedge=100p
 .include ../netlist/krabalunfront.sp
 
 * two antennas, each driven
@@ -43,8 +43,8 @@ save v(outp) v(outn) v(xdut.x1) v(xdut.xp) v(xdut.xn) v(xdut.xlna_in.o1) v(xdut.
 + v(xdut.xlna_out.o3p) v(xdut.xlna_out.o3n) v(xdut.xlna_in.g) v(xdut.xgm_hb.g)
 + v(xdut.xbank.s0) v(xdut.xbank.s1) v(xdut.xbank_hb.s0) v(xdut.xbank_hb.s1)
 
-* uniform grid of 32 points a first-band period, window of five periods
-let n = 160
+* uniform grid of 16 points a first-band period, window of five periods
+let n = 80
 let dt = 5/(n*flow)
 let tdown = tup + thold
 let tstop = tdown + thold

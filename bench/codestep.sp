@@ -4,7 +4,7 @@ krabalunfront codestep bench
 * ==============================================================================
 
 .param ftone=403.5e6 atone=632.5e-6
-.param tdown=2u thold=2u tedge=100p
+.param tdown=0.5u thold=1.5u tedge=100p
 .include ../netlist/krabalunfront.sp
 .include fixture.sp
 

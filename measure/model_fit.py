@@ -164,6 +164,11 @@ def odd_products(near, far):
             "f5": 0.625 * near ** 5 + 3.75 * near ** 3 * far ** 2 + 1.875 * near * far ** 4}
 
 
+def check_point(point):
+    if not (point["near"] > 0 and point["far"] > 0 and math.isfinite(point["ratio"]) and point["ratio"] != 0):
+        raise MeasureError(f"two-tone point {point} is not usable")
+
+
 def fit_odd_terms(points):
     """a3 and a5 of y = x + a3 x^3 + a5 x^5 from two two-tone points.
 
@@ -177,8 +182,7 @@ def fit_odd_terms(points):
         raise MeasureError(f"a3 and a5 need two two-tone points, {len(points)} given")
     rows, values = [], []
     for point in points:
-        if not (point["near"] > 0 and point["far"] > 0 and math.isfinite(point["ratio"]) and point["ratio"] != 0):
-            raise MeasureError(f"two-tone point {point} is not usable")
+        check_point(point)
         terms = odd_products(point["near"], point["far"])
         rows.append([terms["p3"] - point["ratio"] * terms["f3"], terms["p5"] - point["ratio"] * terms["f5"]])
         values.append(point["ratio"] * point["near"])
@@ -193,6 +197,20 @@ def fit_odd_terms(points):
         raise MeasureError("the two tone levels are too close to set a3 and a5 apart")
     a3, a5 = numpy.linalg.solve(scaled, values) / scale
     return float(a3), float(a5)
+
+
+def fit_cubic(point):
+    """a3 of y = x + a3 x^3 from one two-tone point, as fit_odd_terms with a5 = 0.
+
+    The ratio r = a3 P3/(near + a3 F3) gives a3 = r near/(P3 - r F3). A ratio
+    of P3/F3 or more would need an infinite or a negative a3, and is refused.
+    """
+    check_point(point)
+    terms = odd_products(point["near"], point["far"])
+    ratio = point["ratio"]
+    if not ratio < terms["p3"] / terms["f3"]:
+        raise MeasureError(f"an IM3 ratio of {ratio:g} at these tones is beyond any cubic term")
+    return float(ratio * point["near"] / (terms["p3"] - ratio * terms["f3"]))
 
 
 def phasor(samples, step, frequency):

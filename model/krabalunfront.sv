@@ -5,6 +5,7 @@
 module krabalunfront (
   input  logic clk,
   input  logic reset,
+  input  logic band,
   input  logic code0,
   input  logic code1,
   input  real  emf,
@@ -15,6 +16,7 @@ module krabalunfront (
   import "DPI-C" function real model_parameter(input string name);
 
   localparam real PI    = 3.14159265358979323846;
+  localparam int  BANDS = 2;
   localparam int  CODES = 4;
 
   typedef struct {
@@ -41,21 +43,27 @@ module krabalunfront (
     return section;
   endfunction
 
-  function automatic real per_code(string name, int code);
-    return model_parameter($sformatf("%s_code%0d", name, code));
+  // The first band's names carry no tag and the high band's carry _hb,
+  // as in tank_q_code2 and tank_q_hb_code2. The tag is added by an if,
+  // because Verilator pads a ternary of string literals with spaces.
+  function automatic real per_code(string name, int path, int code);
+    string key = name;
+    if (path != 0)
+      key = {name, "_hb"};
+    return model_parameter($sformatf("%s_code%0d", key, code));
   endfunction
 
-  real  tank_b0[CODES];
-  real  tank_a1[CODES];
-  real  tank_a2[CODES];
-  real  lna_b0 [CODES];
-  real  lna_a1 [CODES];
-  real  lna_a2 [CODES];
-  real  cubic  [CODES];
-  real  fifth  [CODES];
-  real  sigma  [CODES];
-  real  balun_a[CODES];
-  real  balun_b[CODES];
+  real  tank_b0[BANDS][CODES];
+  real  tank_a1[BANDS][CODES];
+  real  tank_a2[BANDS][CODES];
+  real  lna_b0 [BANDS][CODES];
+  real  lna_a1 [BANDS][CODES];
+  real  lna_a2 [BANDS][CODES];
+  real  cubic  [BANDS][CODES];
+  real  fifth  [BANDS][CODES];
+  real  sigma  [BANDS][CODES];
+  real  balun_a[BANDS][CODES];
+  real  balun_b[BANDS][CODES];
   logic noise_on;
 
   // ---------------------------------------------------------------------------
@@ -98,37 +106,38 @@ module krabalunfront (
       if (switch_on != 0.0 && switch_on != 1.0)
         $fatal(1, "noise_on must be 0 or 1");
 
-      for (int code = 0; code < CODES; code++) begin
-        automatic real     f0       = per_code("tank_f0_hz", code);
-        automatic biquad_t passive  = low_pass(per_code("tank_gain", code), f0, per_code("tank_q", code),
-                                               f0, sample_hz);
-        automatic biquad_t active   = low_pass(per_code("lna_gain", code), per_code("lna_fn_hz", code),
-                                               per_code("lna_q", code), f0, sample_hz);
-        automatic real     ratio    = 10.0 ** (per_code("balun_gain_db", code) / 20.0);
-        automatic real     phase    = per_code("balun_phase_deg", code) * PI / 180.0;
-        automatic real     theta    = 2.0 * PI * per_code("balun_hz", code) / sample_hz;
-        automatic real     spread   = 1.0 + 2.0 * ratio * $cos(phase) + ratio * ratio;
-        automatic real     share_re = ratio * (ratio + $cos(phase)) / spread;
-        automatic real     share_im = ratio * $sin(phase) / spread;
+      for (int path = 0; path < BANDS; path++)
+        for (int code = 0; code < CODES; code++) begin
+          automatic real     f0       = per_code("tank_f0_hz", path, code);
+          automatic biquad_t passive  = low_pass(per_code("tank_gain", path, code), f0,
+                                                 per_code("tank_q", path, code), f0, sample_hz);
+          automatic biquad_t active   = low_pass(per_code("lna_gain", path, code), per_code("lna_fn_hz", path, code),
+                                                 per_code("lna_q", path, code), f0, sample_hz);
+          automatic real     ratio    = 10.0 ** (per_code("balun_gain_db", path, code) / 20.0);
+          automatic real     phase    = per_code("balun_phase_deg", path, code) * PI / 180.0;
+          automatic real     theta    = 2.0 * PI * per_code("balun_hz", path, code) / sample_hz;
+          automatic real     spread   = 1.0 + 2.0 * ratio * $cos(phase) + ratio * ratio;
+          automatic real     share_re = ratio * (ratio + $cos(phase)) / spread;
+          automatic real     share_im = ratio * $sin(phase) / spread;
 
-        if (!(f0 > 0.0 && f0 < sample_hz / 2.0))
-          $fatal(1, "tank_f0_hz_code%0d lies outside 0 to half the sample rate", code);
+          if (!(f0 > 0.0 && f0 < sample_hz / 2.0))
+            $fatal(1, "tank_f0_hz of path %0d, code %0d lies outside 0 to half the sample rate", path, code);
 
-        tank_b0[code] <= passive.b0;
-        tank_a1[code] <= passive.a1;
-        tank_a2[code] <= passive.a2;
-        lna_b0[code]  <= active.b0;
-        lna_a1[code]  <= active.a1;
-        lna_a2[code]  <= active.a2;
-        cubic[code]   <= per_code("a3_per_v2", code);
-        fifth[code]   <= per_code("a5_per_v4", code);
-        sigma[code]   <= per_code("noise_v_rthz", code) * $sqrt(sample_hz / 2.0);
+          tank_b0[path][code] <= passive.b0;
+          tank_a1[path][code] <= passive.a1;
+          tank_a2[path][code] <= passive.a2;
+          lna_b0[path][code]  <= active.b0;
+          lna_a1[path][code]  <= active.a1;
+          lna_a2[path][code]  <= active.a2;
+          cubic[path][code]   <= per_code("a3_per_v2", path, code);
+          fifth[path][code]   <= per_code("a5_per_v4", path, code);
+          sigma[path][code]   <= per_code("noise_v_rthz", path, code) * $sqrt(sample_hz / 2.0);
 
-        // OUTP takes share = r/(1 + r) of the difference and OUTN the rest,
-        // r = OUTP/(-OUTN), through a + b/z, exact at balun_hz
-        balun_b[code] <= -share_im / $sin(theta);
-        balun_a[code] <= share_re + share_im * $cos(theta) / $sin(theta);
-      end
+          // OUTP takes share = r/(1 + r) of the difference and OUTN the rest,
+          // r = OUTP/(-OUTN), through a + b/z, exact at balun_hz
+          balun_b[path][code] <= -share_im / $sin(theta);
+          balun_a[path][code] <= share_re + share_im * $cos(theta) / $sin(theta);
+        end
 
       noise_on  <= switch_on == 1.0;
       random    <= 64'(longint'(model_parameter("noise_seed"))) ^ 64'h9e3779b97f4a7c15;
@@ -151,24 +160,24 @@ module krabalunfront (
       automatic real         diff;
 
       // source-referred noise, Box-Muller
-      source = emf + (noise_on ? sigma[code] * radius * $cos(angle) : 0.0);
+      source = emf + (noise_on ? sigma[band][code] * radius * $cos(angle) : 0.0);
 
-      // tank, EMF to RFIN
-      rfin    = tank_b0[code] * source + tank_s1;
-      tank_s1 <= 2.0 * tank_b0[code] * source - tank_a1[code] * rfin + tank_s2;
-      tank_s2 <= tank_b0[code] * source - tank_a2[code] * rfin;
+      // tank, EMF to RFIN or RFIN_HB
+      rfin    = tank_b0[band][code] * source + tank_s1;
+      tank_s1 <= 2.0 * tank_b0[band][code] * source - tank_a1[band][code] * rfin + tank_s2;
+      tank_s2 <= tank_b0[band][code] * source - tank_a2[band][code] * rfin;
 
-      // odd-order distortion at RFIN
-      core = rfin + cubic[code] * rfin ** 3 + fifth[code] * rfin ** 5;
+      // odd-order distortion at the tank's output
+      core = rfin + cubic[band][code] * rfin ** 3 + fifth[band][code] * rfin ** 5;
 
-      // LNA, RFIN to differential output
-      diff   = lna_b0[code] * core + lna_s1;
-      lna_s1 <= 2.0 * lna_b0[code] * core - lna_a1[code] * diff + lna_s2;
-      lna_s2 <= lna_b0[code] * core - lna_a2[code] * diff;
+      // LNA, tank to differential output
+      diff   = lna_b0[band][code] * core + lna_s1;
+      lna_s1 <= 2.0 * lna_b0[band][code] * core - lna_a1[band][code] * diff + lna_s2;
+      lna_s2 <= lna_b0[band][code] * core - lna_a2[band][code] * diff;
 
       // balun split, signal only without the output bias
-      outp      <= balun_a[code] * diff + balun_b[code] * diff_last;
-      outn      <= -((1.0 - balun_a[code]) * diff - balun_b[code] * diff_last);
+      outp      <= balun_a[band][code] * diff + balun_b[band][code] * diff_last;
+      outn      <= -((1.0 - balun_a[band][code]) * diff - balun_b[band][code] * diff_last);
       diff_last <= diff;
       random    <= second;
     end

@@ -54,7 +54,7 @@ void read_parameters(const std::string& path) {
   }
 }
 
-// Stimulus records are (reset, code, emf) and response records (outp, outn),
+// Stimulus records are (reset, band, code, emf) and response records (outp, outn),
 // as doubles in the machine's byte order.
 std::vector<double> read_records(const std::string& path, size_t width) {
   std::ifstream file(path, std::ios::binary);
@@ -89,8 +89,8 @@ extern "C" double model_parameter(const char* name) {
 int main(int argc, char** argv) {
   if (argc != 4) fail("usage: model_run PARAMETERS STIMULUS RESPONSE");
   read_parameters(argv[1]);
-  const std::vector<double> stimulus = read_records(argv[2], 3);
-  const size_t samples = stimulus.size() / 3;
+  const std::vector<double> stimulus = read_records(argv[2], 4);
+  const size_t samples = stimulus.size() / 4;
   if (stimulus[0] != 1.0) fail("the stimulus must begin with reset asserted");
 
   VerilatedContext context;
@@ -101,12 +101,14 @@ int main(int argc, char** argv) {
   model.clk = 0;
   model.eval();
   for (size_t n = 0; n < samples; ++n) {
-    const double reset = stimulus[3 * n], code = stimulus[3 * n + 1], emf = stimulus[3 * n + 2];
-    if ((reset != 0.0 && reset != 1.0) || !(code == 0.0 || code == 1.0 || code == 2.0 || code == 3.0) ||
-        !std::isfinite(emf))
-      fail("stimulus record " + std::to_string(n) + " is not (0 or 1, code 0 to 3, finite emf)");
+    const double* record = &stimulus[4 * n];
+    const double reset = record[0], band = record[1], code = record[2], emf = record[3];
+    if ((reset != 0.0 && reset != 1.0) || (band != 0.0 && band != 1.0) ||
+        !(code == 0.0 || code == 1.0 || code == 2.0 || code == 3.0) || !std::isfinite(emf))
+      fail("stimulus record " + std::to_string(n) + " is not (0 or 1, band 0 or 1, code 0 to 3, finite emf)");
 
     model.reset = reset != 0.0;
+    model.band  = band != 0.0;
     model.code0 = static_cast<int>(code) & 1;
     model.code1 = static_cast<int>(code) >> 1;
     model.emf   = emf;

@@ -3,10 +3,13 @@
 * ==============================================================================
 * Limits: with 36 nH the peaks must cover 500 to 800 MHz with and without
 * 0.2 pF of board, and the LNA's roll-off pulls each peak below its LC
-* resonance, so the units are sized on simulated peaks. There is no fixed
-* trim, because code 0 must stay near 0.9 pF with the pad. The trim unit,
-* the pull-ups and the VDD/4 bias are the first band's. BAND low (first band)
-* forces code 0, the resonance farthest from the first band.
+* resonance, so the units are sized on simulated peaks of the extracted core.
+* There is no fixed trim, because the pad, gm_hb's input through Cc, the off
+* branches and the trim unit already set code 0 near 750 MHz at tt, and its
+* broad peak carries 800 MHz. Small units lift code 3 to about 505 MHz, where
+* the tank's gain at tt is lowest. The trim unit, the pull-ups and the VDD/4
+* bias are the first band's. BAND low (first band) forces code 0, the
+* resonance farthest from the first band.
 
 .subckt bank_hb RFIN_HB CODE0 CODE1 TRIM BAND VDD VSS
 
@@ -17,16 +20,16 @@ xswt  ST GT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.15 nf=32
 xput  PB   ST VSS sky130_fd_pr__res_high_po w=0.35 l=142.3            $ 139 kOhm
 
 * branch 0, one unit
-xcu0  S0   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5           $ unit 0.48 pF, bottom plate on RFIN_HB
+xcu0  S0   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5           $ unit 0.44 pF, bottom plate on RFIN_HB
 xsw0  S0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8
-+ ad={0.145*80*9/8} as={0.145*80*9/8} pd={9*10.29} ps={9*10.29}       $ 12 Ohm on, branch Q near 35 at 650 MHz
++ ad={0.145*80*9/8} as={0.145*80*9/8} pd={9*10.29} ps={9*10.29}       $ 9 Ohm on, branch Q near 60 at 650 MHz
 xpu0  PB   S0 VSS sky130_fd_pr__res_high_po w=0.35 l=237.6            $ 232 kOhm, 140 ns with the unit
 
 * branch 1, two units
 xcu1a S1   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 xcu1b S1   RFIN_HB sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 xsw1  S1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16
-+ ad={0.145*160*17/16} as={0.145*160*17/16} pd={17*10.29} ps={17*10.29}  $ 6 Ohm on, same Q as branch 0
++ ad={0.145*160*17/16} as={0.145*160*17/16} pd={17*10.29} ps={17*10.29}  $ 4.5 Ohm on, same Q as branch 0
 xpu1  PB   S1 VSS sky130_fd_pr__res_high_po w=0.35 l=118.8            $ 116 kOhm, same time constant
 
 * open-node bias

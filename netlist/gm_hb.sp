@@ -38,6 +38,6 @@ xmp1 X1 G VDD VDD sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=22
 * the off path is the N one, whose floating source carries the footer's small
 * drain; a P header would hang three times the junction on X1.
 xftr NS ON VSS VSS sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=48
-+ ad={0.145*384*49/48} as={0.145*384*49/48} pd={49*8.29} ps={49*8.29}  $ 4 Ohm, 8 um fingers
++ ad={0.145*384*49/48} as={0.145*384*49/48} pd={49*8.29} ps={49*8.29}  $ 3 Ohm, 8 um fingers
 
 .ends gm_hb

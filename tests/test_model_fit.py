@@ -125,7 +125,7 @@ def test_noise_density_known():
 def polynomial_case(folder, emf, a3, a5, f1=400e6, f2=410e6, scale=(20.0, 18.0)):
     """Tones through fixed gains into y = x + a3 x^3 + a5 x^5, as the two-tone deck writes them."""
     time = numpy.arange(round(STOP / STEP) + 1) * STEP
-    gains = dict(zip((400e6, 410e6), scale))
+    gains = dict(zip(sorted((f1, f2)), scale))
     x = emf * (gains[f1] * numpy.cos(2 * numpy.pi * f1 * time) + gains[f2] * numpy.cos(2 * numpy.pi * f2 * time + 0.4))
     y = x + a3 * x ** 3 + a5 * x ** 5
     par = {"f1_hz": f1, "f2_hz": f2, "emf_v": emf, "rs_ohm": RS, "lead_ns": 200.0, "window_ns": 100.0,
@@ -163,6 +163,47 @@ def test_odd_terms_cubic_alone(tmp_path):
     a3, a5 = fitted_terms(tmp_path, -0.1, 0.0)
     assert a3 == pytest.approx(-0.1, rel=1e-3)
     assert abs(a5) < 1e-3 * 0.1 / (11e-3 * 20) ** 2
+
+
+def cubic_term(tmp_path, a3, order=(650e6, 660e6)):
+    """a3 fitted alone at one level, as the high band does."""
+    folder = tmp_path / f"cubic_{order[0]:.0f}"
+    par, gains = polynomial_case(folder, 3.5e-3, a3, 0.0, *order)
+    side, im3_dbc = model_fit.worse_side(measure(folder))
+    near, far, phase = model_fit.im3_phase(folder, par, side)
+    ratio = model_fit.im3_sign(phase) * 10 ** (im3_dbc / 20)
+    return model_fit.fit_cubic({"near": 3.5e-3 * gains[near], "far": 3.5e-3 * gains[far], "ratio": ratio})
+
+
+@pytest.mark.parametrize("a3", [-0.75, -0.1, 0.05])
+def test_cubic_known(tmp_path, a3):
+    assert cubic_term(tmp_path, a3) == pytest.approx(a3, rel=1e-3)
+
+
+def test_cubic_tone_order(tmp_path):
+    forward = cubic_term(tmp_path, -0.75, order=(650e6, 660e6))
+    backward = cubic_term(tmp_path, -0.75, order=(660e6, 650e6))
+    assert backward == pytest.approx(forward, rel=1e-9)
+
+
+def test_cubic_matches_odd_terms_without_fifth():
+    points = []
+    for near, far in ((0.07, 0.063), (0.2, 0.18)):
+        terms = model_fit.odd_products(near, far)
+        points.append({"near": near, "far": far, "ratio": -0.3 * terms["p3"] / (near - 0.3 * terms["f3"])})
+    assert model_fit.fit_cubic(points[0]) == pytest.approx(-0.3, rel=1e-9)
+    assert model_fit.fit_odd_terms(points) == pytest.approx((-0.3, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("point, match", [
+    ({"near": 0.0, "far": 0.1, "ratio": -1e-3}, "usable"),
+    ({"near": 0.1, "far": 0.1, "ratio": math.inf}, "usable"),
+    ({"near": 0.1, "far": 0.1, "ratio": 0.0}, "usable"),
+    ({"near": 0.1, "far": 0.1, "ratio": 0.5}, "beyond"),
+])
+def test_cubic_bad_point(point, match):
+    with pytest.raises(MeasureError, match=match):
+        model_fit.fit_cubic(point)
 
 
 def test_odd_products_match_expansion():
