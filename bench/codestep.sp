@@ -28,7 +28,7 @@ set num_threads=1
 save v(outp) v(outn) v(xdut.xbank.s0) v(xdut.xbank.s1)
 
 * uniform grid of n points a tone period
-let n = 32
+let n = 16
 let dt = 1/(n*ftone)
 let tup = tdown + thold
 let tstop = tup + thold

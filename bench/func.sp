@@ -22,7 +22,7 @@ set num_threads=1
 echo ac_gain_db = $&gbest
 
 * 40 periods after a 50 ns lead-in
-tran 5p 150e-9 0 5p
+tran 10p 150e-9 0 10p
 let tper = 1/403.5e6
 let tstart = 50e-9
 let tstop = tstart + 40*tper

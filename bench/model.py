@@ -72,10 +72,9 @@ class Band(NamedTuple):
 
 # The first band tries levels until two give IM3 above the two-tone floor. A
 # core of lower gain is more linear, and its products can sit in the floor at
-# -40 dBm. The high band fits a3 alone at one level, so that it costs one
-# two-tone run, and takes steps of up to 10 ps in place of the bench's 2 ps.
-# That cut the run to a quarter of its CPU time and moved IIP3 by less than
-# 0.005 dB at tt, ss_cold and ff_cold.
+# -40 dBm. The high band fits a3 alone at one level, and only with the
+# linearity sweep, because its two-tone run costs about a third of the bench
+# at every corner of the sign-off; without it the high band's model is linear.
 FIRST_BAND = Band("first band", 0, "",    "rfin",    FIXTURE,    TWOTONE,    403.5e6, (-40.0, -35.0, -30.0, -25.0), 2, "")
 HIGH_BAND  = Band("high band",  1, "_hb", "rfin_hb", FIXTURE_HB, TWOTONE_HB, 650e6,   (-40.0, -35.0, -30.0),        1, "10p")
 BANDS      = (FIRST_BAND, HIGH_BAND)
@@ -392,6 +391,8 @@ def odd_fit(band, header, netlist, run_dir, fits, best):
 
 def fit_band(band, header, netlist, run_dir):
     fits, best = transistor_fits(band, header, netlist, run_dir)
+    if band.fit_levels == 1 and not linearity_wanted():
+        return {"fits": fits, "best": best, "points": [], "odd": (0.0, 0.0)}
     points, odd = odd_fit(band, header, netlist, run_dir, fits, best)
     return {"fits": fits, "best": best, "points": points, "odd": odd}
 
@@ -570,6 +571,9 @@ def report_code(band, code, fit, response):
 
 
 def report_odd(band, best, points, odd, two_tone):
+    if not points:
+        print(f"the {band.name} runs linear: its a3 is fitted with {LINEARITY_SWITCH}=1 alone")
+        return
     terms = "a3 and a5 are" if len(points) == 2 else "a3 alone is"
     print(f"{terms} fitted at code {best}, the code selected for {band.select_hz / 1e6:g} MHz, "
           f"and applied at every code of the {band.name}")

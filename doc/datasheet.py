@@ -34,6 +34,8 @@ GDS     = ROOT / "build" / "gds" / "krabalunfront.gds"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CODES         = range(4)
+FIRST_BAND    = (320, 480)
+HIGH_BAND     = (500, 800)
 NOISE_HZ      = 403.5e6
 NF_AGREE_DB   = 0.05
 DECIMALS      = {"dB": 2, "dBm": 1, "deg": 2, "mA": 2, "us": 2, "pF": 3, "kOhm": 1}
@@ -48,6 +50,7 @@ OPTIONAL = {
 
 VIEW_OF_BENCH = {
     "stab":    "schematic",
+    "stab_hb": "schematic",
     "loops":   "schematic",
     "sweep_r": "schematic",
     "model":   "model",
@@ -58,6 +61,12 @@ VIEW_OF_BENCH = {
 # The cap bench measures these two on lna_in's chain and on the bank as leaf
 # schematics, beside the extracted core that it uses for the capacitances.
 VIEW_OF_ROW = {"rin": "schematic", "rbank_open": "schematic"}
+
+# Times of the off path's gate, printed apart from the settling rows, by bench
+OFF_GATE = {"startup_hb": ("off_gate_us",), "bandstep": ("off_gate_up_us", "off_gate_down_us")}
+
+# The first band's rows set against their figures before the high band
+FIRST_BAND_ROWS = ("gain_peak", "nf", "coverage", "phase", "idd", "startup", "codestep")
 
 # Status of a row in the crossed record at a corner its configuration leaves out
 NOT_HELD = "not held here"
@@ -359,6 +368,17 @@ def noise_figure(path):
     return data[:, 0], 20 * numpy.log10(data[:, 1] / data[:, 3])
 
 
+def hold_us(path):
+    """The hold of each band in the bandstep deck as run, from its '.param ... thold=' line, in us."""
+    path = existing(path, "the bandstep bench's run folder of the last signoff run")
+    found = re.findall(r"^\.param\b.*\bthold\s*=\s*([0-9.]+(?:e-?[0-9]+)?)(u?)\s", path.read_text(errors="replace") + "\n",
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: expected one '.param' line that sets thold, found {len(found)}")
+    value = number(found[0][0], str(path))
+    return value if found[0][1] == "u" else value * 1e6
+
+
 def peaks_per_code(path):
     """Peak frequency of each code from the ac bench's log, where 'code = N' precedes 'peak_mhz'."""
     path = existing(path, "the ac bench's run folder of the last signoff run")
@@ -573,6 +593,15 @@ class Results:
         self.gain = {corner: [two_columns(spec / "ac" / corner / f"gain_code{code}") for code in CODES]
                      for corner in self.corners}
         self.peaks = {corner: peaks_per_code(spec / "ac" / corner / "run.log") for corner in self.corners}
+        self.gain_hb = {corner: [two_columns(spec / "ac_hb" / corner / f"gain_code{code}") for code in CODES]
+                        for corner in self.corners}
+        self.peaks_hb = {corner: peaks_per_code(spec / "ac_hb" / corner / "run.log") for corner in self.corners}
+        self.off_gate = {(key, corner): one_in_log(spec / bench / corner / "run.log", key)
+                         for bench, keys in OFF_GATE.items() for key in keys for corner in self.corners}
+        holds = {hold_us(spec / "bandstep" / corner / "run.sp") for corner in self.corners}
+        if len(holds) != 1:
+            raise DatasheetError(f"the bandstep decks of the corners hold each band for different times ({holds})")
+        self.bandstep_hold = holds.pop()
         self.idd = {corner: one_in_log(spec / "startup" / corner / "run.log", "idd_ma") for corner in self.corners}
         self.noise_code = {corner: int(one_in_log(spec / "noise" / corner / "run.log", "code"))
                            for corner in self.corners}
@@ -716,13 +745,18 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_gain(results, corner, path, note=""):
-    figure, axes = small_figure(f"Gain per code, extracted, {corner}{note}")
-    for code, data in zip(CODES, results.gain[corner]):
+def harmonic_span(band):
+    """The plot's top frequency in MHz, the next 500 MHz at or above three times the band's top."""
+    return 500 * math.ceil(3 * band[1] / 500)
+
+
+def plot_gain(curves, corner, path, note="", band=FIRST_BAND, title="Gain per code"):
+    figure, axes = small_figure(f"{title}, extracted, {corner}{note}")
+    for code, data in zip(CODES, curves):
         axes.plot(data[:, 0] / 1e6, data[:, 1], label=f"code {code}")
-    axes.axvspan(320, 480, color="grey", alpha=0.15)
-    axes.set_xlim(150, 1500)
-    axes.set_ylim(-10, 5 * math.ceil(max(data[:, 1].max() for data in results.gain[corner]) / 5) + 2)
+    axes.axvspan(*band, color="grey", alpha=0.15)
+    axes.set_xlim(150, harmonic_span(band))
+    axes.set_ylim(-10, 5 * math.ceil(max(data[:, 1].max() for data in curves) / 5) + 2)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain EMF to OUTP-OUTN (dB)")
     axes.legend(fontsize=8)
@@ -952,14 +986,54 @@ def rf_trim_open(results):
 
 
 def plot_gain_tt(results):
-    plot_gain(results, "tt", results.plots / "gain_per_code.png")
+    plot_gain(results.gain["tt"], "tt", results.plots / "gain_per_code.png")
     return "plots/gain_per_code.png"
 
 
 def plot_gain_low(results):
-    plot_gain(results, results.corner_of("gain_peak", min), results.plots / "gain_per_code_worst.png",
-              ", lowest gain_peak")
+    corner = results.corner_of("gain_peak", min)
+    plot_gain(results.gain[corner], corner, results.plots / "gain_per_code_worst.png", ", lowest gain_peak")
     return "plots/gain_per_code_worst.png"
+
+
+def plot_gain_hb_tt(results):
+    plot_gain(results.gain_hb["tt"], "tt", results.plots / "gain_per_code_hb.png", band=HIGH_BAND,
+              title="High band, gain per code")
+    return "plots/gain_per_code_hb.png"
+
+
+def plot_gain_hb_low(results):
+    corner = results.corner_of("gain_peak_hb", min)
+    plot_gain(results.gain_hb[corner], corner, results.plots / "gain_per_code_hb_worst.png",
+              ", lowest gain_peak_hb", HIGH_BAND, "High band, gain per code")
+    return "plots/gain_per_code_hb_worst.png"
+
+
+def peaks_hb_tt(results):
+    peaks = [f"{results.peaks_hb['tt'][code]:.0f}" for code in CODES]
+    return f"{', '.join(peaks[:-1])} and {peaks[-1]}"
+
+
+def row_worst(results, name):
+    """A row's worst value over every corner and seed of the run, and its corner."""
+    row = find_row(results, name)
+    values = [value for value in results.values if value.row == name]
+    if not values:
+        raise DatasheetError(f"row {name} has no value")
+    picked = worst([value.value for value in values], row.minimum, row.maximum)
+    return picked, next(value.corner for value in values if value.value == picked)
+
+
+def worst_text(results, name):
+    value, corner = row_worst(results, name)
+    unit = find_row(results, name).unit
+    return f"{shown(value, unit)} {unit} ({corner})"
+
+
+def off_gate_worst(results):
+    """The longest time of an off path's gate over the benches and corners that print one."""
+    (key, corner), value = max(results.off_gate.items(), key=lambda item: item[1])
+    return f"{shown(value, 'us')} us ({key} at {corner})"
 
 
 def plot_nf_curve(results):
@@ -1321,6 +1395,16 @@ FILLERS = {
     "crossed_phase_worst":  needing("crossed", lambda results: shown(crossed_phase(results)["worst"], "deg")),
     "crossed_phase_corner": needing("crossed", lambda results: crossed_phase(results)["corner"]),
     "phase_grid":           needing("phase_grid", phase_grid),
+    "peaks_hb_tt":          peaks_hb_tt,
+    "gain_hb_low_corner":   lambda results: results.corner_of("gain_peak_hb", min),
+    "plot_gain_hb_tt":      plot_gain_hb_tt,
+    "plot_gain_hb_low":     plot_gain_hb_low,
+    "nf_hb_tt":             lambda results: shown(value_at(results, "nf_hb"), "dB"),
+    "nf_hb_worst":          lambda results: shown(row_worst(results, "nf_hb")[0], "dB"),
+    "nf_hb_worst_corner":   lambda results: row_worst(results, "nf_hb")[1],
+    **{f"first_band_{name}": lambda results, name=name: worst_text(results, name) for name in FIRST_BAND_ROWS},
+    "off_gate_worst":       off_gate_worst,
+    "bandstep_hold":        lambda results: f"{results.bandstep_hold:g}",
     "coverage_worst":       coverage_worst,
     "trim_out_tt":          lambda results: f"{results.trim_out['tt']:.2f}",
     "trim_out_range":       trim_out_range,

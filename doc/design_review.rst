@@ -5,7 +5,7 @@ krabalunfront plan review
 1 Scope
 =======
 
-The plan of krabalunfront was reviewed against the specification before design work, by readings that had no part in writing it and that worked concrete cases by hand. A second reading of the plan added the case R1. A further reading took the plan for the drawn core, together with the first circuit's netlists, benches and sign-off run, and gave DR10 to DR16. The phase balance was changed for corners that cross the locked ones, and a last reading of that change gave DR18 (section 4). Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it. The signed-off first band was then run in the surroundings that a user will give it, and two further readings gave DR19 to DR24 (section 5). The figures in the covering column of every section are today's, from ``signoff run signoff/krabalunfront.toml`` with the core and the samplers extracted, over the five corners of the sign-off, unless a row says otherwise. The figures of every row are in the krabalunfront datasheet, section 4.
+The plan of krabalunfront was reviewed against the specification before design work, by readings that had no part in writing it and that worked concrete cases by hand. A second reading of the plan added the case R1. A further reading took the plan for the drawn core, together with the first circuit's netlists, benches and sign-off run, and gave DR10 to DR16. The phase balance was changed for corners that cross the locked ones, and a last reading of that change gave DR18 (section 4). Each table keeps the failing case, its severity, the fix or the reason for none, and the test or run of this project that covers it. The signed-off first band was then run in the surroundings that a user will give it, and two further readings gave DR19 to DR24 (section 5). The plan for the high band, 500 to 800 MHz as a mode selected by BAND, was read once more before its design and gave DR25 to DR27 (section 6). The figures in the covering column of every section are today's, from ``signoff run signoff/krabalunfront.toml`` with the core and the samplers extracted, over the five corners of the sign-off, unless a row says otherwise. The figures of every row are in the krabalunfront datasheet, section 4.
 
 2 Findings
 ==========
@@ -25,7 +25,7 @@ The findings are listed below, most severe first.
      - 1.1 and 2.5 pF held at the MIM corners widen the top binary step until codes 1 and 0 cross about 3 dB below both peaks (coverage 3.05 to 3.19 dB).
      - blocks a binding row
      - 1.1 and 2.5 pF held at nominal MIM with equal units of 0.50 pF; code 0 is 1.08 pF and code 3 is 2.51 pF at tt.
-     - ac coverage_db at every corner (1.87 to 2.15 dB); rows cap_code0 and cap_code3 at tt (1.069 and 2.526 pF).
+     - ac coverage_db at every corner (1.89 to 2.12 dB); rows cap_code0 and cap_code3 at tt (1.063 and 2.521 pF).
    * - DR2
      - A pull-up sized to settle in 100 ns shunts RFIN with about 20 kOhm, and a PMOS pull-up's well diode conducts on large blockers.
      - blocks the NF row with a strong pull-up
@@ -35,7 +35,7 @@ The findings are listed below, most severe first.
      - The NF budget left out the unit stage and R_d, so NF reaches 2.7 to 3.5 dB at ss_hot.
      - risks the NF row
      - g2 at 6 mS, and g1 raised to 7.7 mS when ss_hot read 3.38 dB; the noise bench prints each block's share of F - 1.
-     - noise at every corner (3.14 dB at ss_hot, 1.89 dB at tt) with shares.
+     - noise at every corner (3.38 dB at ss_hot, 1.96 dB at tt) with shares.
    * - DR4
      - A source written as ``temp=290`` runs at 563 K and a true 3.86 dB reads 2.40 dB.
      - false pass of the NF row
@@ -45,22 +45,22 @@ The findings are listed below, most severe first.
      - The output pole of 4 mS into 0.65 pF falls to about 0.6 GHz at ss_hot; cutting g3 first takes the function row to 21.6 to 22.8 dB extracted.
      - risks the function and gain_peak rows
      - g3 kept at 4.3 mS; the current budget was met by the lvt inverters instead.
-     - func at ss_hot (23.4 dB) and ac at ss_hot (every peak at least 23.5 dB), both extracted.
+     - func at ss_hot (22.2 dB) and ac at ss_hot (every peak at least 22.6 dB), both extracted.
    * - DR6
      - g*R = 1 cancels little where O does not truly mirror X, in the 2g into g stages.
      - risks the iip3_cancellation stretch row
      - R_f = 2/(g - gds) per stage from the measured operating point. The sweep scales every R_f together; separate stage-level sweeps are not run yet.
-     - sweep_r at tt (4.21 dB, stretch row missed, Design failures, section 20); make sweep-r records 0.5 to 1.5 in IIP3 against g*R.
+     - sweep_r at tt (3.83 dB, stretch row missed, Design failures, section 20); make sweep-r records 0.5 to 1.5 in IIP3 against g*R.
    * - DR7
      - gm*ro of 5 to 6 in place of 10 pulls each 2g into g stage toward 1.66 and code 3 near 22 dB at ss_hot.
      - risks the gain_peak row
      - L = 0.35 um lvt inverters, measured gm*ro of 16.5 in lna_in's load (.op at tt, schematic).
-     - .op of one unit inverter at four corners and of each stage at tt (Design failures, section 1); gain_peak at least 23.5 dB, extracted.
+     - .op of one unit inverter at four corners and of each stage at tt (Design failures, section 1); gain_peak at least 22.6 dB, extracted.
    * - DR8
      - R_d C_bal matched at tt leaves a one-sided residual of 1.9 to 2.9 deg at the ss corners.
      - risks the phase row under mismatch
      - C_bal of 0.13 pF puts the residual at -0.9 to +1.2 deg over the corners without mismatch (balun bench with ``--samples 0``, schematic).
-     - balun with 30 seeds at every corner (2.36 deg worst, ss_cold).
+     - balun with 30 seeds at every corner (4.71 deg worst, ss_cold).
    * - DR9
      - About 45 CPU-minutes of benches against a 30 minute CI aim.
      - risks the CI time budget
@@ -90,7 +90,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - The extracted krabalunfront is a flat subcircuit with no parameters, while the fixture and the cap bench passed ``gr={gr}``, so every bench on the parent would stop on a parameter count.
      - CI failure on every extracted row
      - Every deck instantiates the parent without parameters. The g*R sweep sets the parent's default in its own spliced schematic deck and is recorded as schematic.
-     - every locked row on the extracted core at five corners; sweep_r at tt (4.21 dB, schematic).
+     - every locked row on the extracted core at five corners; sweep_r at tt (3.83 dB, schematic).
    * - DR11
      - With the core simulated from its GDS, a fault patched into a netlist alone changes nothing that is simulated, so the C_bal fault would be missed.
      - CI failure, a fault that cannot work
@@ -100,7 +100,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - IIP3 moves from -5.0 to -10.8 dBm between tones of -45 and -35 dBm, so a cubic-only model overstates linearity at high input.
      - false record in the datasheet
      - The model carries a fifth-order term as well as the cubic, both fitted from two-tone runs of the extracted core at -40 and -35 dBm. The linearity record compares the model with transistor points at -45, -40 and -35 dBm and reads the intercept only from points whose IM3 slope is 3 within 0.3.
-     - model bench at every corner (IIP3 at both fit levels reproduced within 0.23 dB at every corner); ``make model`` records at tt and ss_cold.
+     - model bench at every corner (IIP3 at both fit levels reproduced within 0.21 dB at every corner); ``make model`` records at tt and ss_cold.
    * - DR13
      - The stab bench shows only the chain's peaking, while each feedback loop lies inside a cell, where a probe would fail LVS or test a stale copy.
      - no evidence of each loop's stability
@@ -110,12 +110,12 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - Unit bottom plates on the switch nodes raise code 0 alone by about 16 fF and leave 14 fF of the 1.40 pF span for all wiring.
      - risk to the 1.1 and 2.5 pF of the tank
      - The units are turned so that their bottom plates are on RFIN, Cc's bottom plate stays on G, and the trim's on VSS. The trim was re-centred on the extracted core (17.1 to 15.0 um).
-     - cap bench at tt, extracted: code 0 1.069 pF, code 3 2.526 pF, span 1.457 pF, after the trim was re-centred for the TRIM branch (Design failures, section 24).
+     - cap bench at tt, extracted: code 0 1.063 pF, code 3 2.521 pF, span 1.458 pF, after the trim was re-centred for the TRIM branch (Design failures, section 24).
    * - DR15
      - Nothing showed the output settling, or the switch nodes recovering, when the code changes during reception.
      - no evidence for a mode change
      - The codestep bench steps the code 3 to 0 and 0 to 3 through the bank's drivers during a -60 dBm tone and prints the time until the switch nodes are within 1% of VDD and the output envelope within 0.5 dB.
-     - row codestep at every corner: 0.76 us at ss_hot, extracted, limit 1 us.
+     - row codestep at every corner: 0.75 us at ss_hot, extracted, limit 1 us.
    * - DR16
      - The supply current is 7.3 mA at tt but 12.6 mA at ff_cold and 2.9 mA at ss_cold, because self-biased inverters follow the process, and no document showed the spread.
      - a user's surprise, no row
@@ -196,3 +196,36 @@ The signed-off core was then run by two further readings with no part in its des
      - reading of this file and of doc/datasheet.in.md; tests/test_datasheet.py (marker cases).
 
 Found sound in the same readings and not changed: every node at its trip point with every junction reverse-biased, start-up after slow supply ramps, every res_high_po noisy at the circuit temperature, the phase balance against the uncompensated balun, and H5 rejection above 42 dB.
+
+
+6 Review of the high-band plan
+==============================
+
+The plan for the high band was reviewed by one further reading with no part in it. It imitated the high band on the extracted first-band core with a 36 nH coil and ideal bank capacitors scaled to the MIM corners. The plan was fixed as listed below, and no limit was eased. The figures in the covering column are from the sign-off run that the datasheet names, with the core and the samplers extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - DR25
+     - One antenna feeds both coils, and the gate of the path that is off is pulled hard to VSS. Cc is then grounded, and the off high-band branch (36 nH in series with 4.95 to 6.66 pF of bank and Cc) is series-resonant at 321 to 371 MHz, inside the first band. The first band's peaks read 18.0 to 28.6 dB and its coverage 5.69 dB at tt.
+     - blocks gain_peak and coverage on a single-antenna board
+     - The off gate is held through Rb (48 kOhm), so that Cc floats. It is held at VDD, because the off transconductor is switched by a footer in its N source (Design failures, section 26). BAND drives the off bank to the code whose resonance lies farthest from the selected band, the first band's bank to code 3 through a NOR of each code bit with BAND and bank_hb to code 0 through a NAND. A single-antenna fixture feeds both coils from one 50 Ohm source.
+     - rows coverage_shared and coverage_hb_shared at every corner, both met (1.92 dB at ss_cold and 1.58 dB at ss_hot, worst).
+   * - DR26
+     - bank_hb sized by LC arithmetic, 1.10 pF for 800 MHz with the pad and board. The LNA's roll-off pulls each peak below its resonance, code 0 to 765 MHz at tt and 737 MHz at ss_hot, so with 0.2 pF of board 800 MHz lies 3.50 dB below that peak at ss_hot and 3.37 dB at ss_cold.
+     - blocks coverage_hb with a board
+     - bank_hb sized on simulated peaks of the extracted core, with no fixed trim and units of 0.44 pF, and a trim unit of its own switched by TRIM as in the first band's bank.
+     - rows coverage_hb and coverage_hb_board at every corner, both met (1.02 dB at ss_hot and 0.66 dB at ss_cold, worst).
+   * - DR27
+     - The first band's phase balance, tuned for 480 MHz, at 800 MHz. 30 seeds read 6.40 degrees at ss_hot_low (4.14 degrees without mismatch), 3.84 degrees at ss_hot and 0.58 degrees at tt, because the spread over the corners grows with frequency.
+     - blocks phase_hb
+     - BAND high switches in a sixth more of the transmission gate beside R_d (2 and 4 um), which quickens XP to centre the balance at 800 MHz (-2.1 to +1.4 degrees over the corners without mismatch, schematic). Shares that slowed XP, as the plan first read the spread, moved the centre the wrong way (Design failures, section 28).
+     - row phase_hb at every corner, ss_hot_low included, over 30 seeds. It is missed: the worst seed reads 6.31 degrees at ss_hot_low and 6.05 degrees at ss_cold, against 3.82 at ss_hot, 1.30 at ff_cold and 0.98 at tt, so the share does not yet centre the balance at the slow corners.
+
+Found sound in the same reading and not changed: the tank arithmetic (4.9 Ohm of coil loss, loaded Q of 2.1 to 3.3), the high band's NF on that imitation (2.66 dB at tt and 4.58 dB at ss_hot), H3 rejection of at least 27.7 dB at ff_cold, a supply current near 7.75 mA at tt with gm_hb at 2.5 g1, the first band's trim restoring its peaks within 0.025 pF over the MIM corners, and the first band's NF with the high-band path present, to which the band switches and the off Rb add under 0.2% of the transconductor's noise. A slip in the polarity of the band select was worked through as well: the high band's gain collapses and the first band's supply current rises to about 9.6 mA, so the planted fault of that kind is caught by gain_peak_hb. The high band's two-tone and band-step benches were estimated at about 40 CPU-minutes over the five corners.

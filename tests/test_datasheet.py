@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -305,3 +306,101 @@ def test_largest_input_is_the_lowest_desensitisation(order):
 def test_blocker_margin_is_taken_against_each_corner_supply():
     lines = [{"corner": "tt", "vmax_v": 1.81}, {"corner": "ss_hot", "vmax_v": 1.65}]
     assert datasheet.blocker_margin(Application(blocker=lines)) == "30"
+
+
+# ------------------------------------------------------------------------------
+# High band
+# ------------------------------------------------------------------------------
+
+class HighBand:
+    """The parts of the results that the high band's fillers read."""
+
+    def __init__(self, values=(), peaks=None, off_gate=None):
+        self.values = list(values)
+        self.peaks_hb = {"tt": peaks or {}}
+        self.off_gate = dict(off_gate or {})
+        self.rows = [datasheet.Row("gain_peak", "krabalunfront", "ac", "dB", 22, None, False, True, None, "", ""),
+                     datasheet.Row("nf", "krabalunfront", "noise", "dB", None, 3.5, False, True, None, "", ""),
+                     datasheet.Row("phase", "krabalunfront", "balun", "deg", None, 5, False, True, None, "", "")]
+
+
+def plain(row, corner, number, unit="dB"):
+    return datasheet.Value(row, corner, None, number, unit)
+
+
+def test_high_band_peaks_are_given_code_0_first():
+    results = HighBand(peaks={3: 490.0, 1: 633.4, 0: 763.0, 2: 548.6})
+    assert datasheet.peaks_hb_tt(results) == "763, 633, 549 and 490"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_band_gain_is_its_least_peak_with_its_corner(order):
+    values = [plain("gain_peak", "tt", 25.42), plain("gain_peak", "ss_hot", 23.47), plain("gain_peak", "ss_hot", 24.9),
+              plain("nf", "ss_hot", 9.0)]
+    assert datasheet.worst_text(HighBand(values[::order]), "gain_peak") == "23.47 dB (ss_hot)"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_first_band_nf_is_its_greatest_with_its_corner(order):
+    values = [plain("nf", "tt", 1.89), plain("nf", "ss_hot", 3.16), plain("nf", "ff_cold", 1.35)]
+    assert datasheet.worst_text(HighBand(values[::order]), "nf") == "3.16 dB (ss_hot)"
+    assert datasheet.row_worst(HighBand(values[::order]), "nf") == (3.16, "ss_hot")
+
+
+def test_first_band_phase_is_its_worst_seed():
+    values = seeds("phase", "tt", [0.3, 0.1]) + seeds("phase", "ss_cold", [2.41, 0.8])
+    assert datasheet.worst_text(HighBand(values), "phase") == "2.41 deg (ss_cold)"
+
+
+def test_first_band_row_without_a_value_fails():
+    with pytest.raises(DatasheetError, match="no value"):
+        datasheet.worst_text(HighBand([plain("nf", "tt", 1.89)]), "gain_peak")
+
+
+def test_source_sets_every_first_band_row_against_its_figure():
+    source = (ROOT / "doc" / "datasheet.in.md").read_text()
+    for name in datasheet.FIRST_BAND_ROWS:
+        assert re.search(rf"^\| {name} +\| [0-9.]+ \w+.*\| \{{\{{first_band_{name}\}}\}} +\|$", source, re.MULTILINE)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_off_gate_worst_is_the_longest_with_its_figure(order):
+    times = [(("off_gate_us", "tt"), 0.91), (("off_gate_down_us", "ss_hot"), 1.42),
+             (("off_gate_up_us", "ss_hot"), 1.05)]
+    assert datasheet.off_gate_worst(HighBand(off_gate=times[::order])) == "1.42 us (off_gate_down_us at ss_hot)"
+
+
+@pytest.mark.parametrize("log", ["settle_us = 0.58\n", "off_gate_us = 0.82\noff_gate_us = 0.91\n",
+                                 "off_gate_us = slow\n"])
+def test_off_gate_log_without_one_number_fails(tmp_path, log):
+    path = tmp_path / "run.log"
+    path.write_text(log)
+    with pytest.raises(DatasheetError):
+        datasheet.one_in_log(path, "off_gate_us")
+
+
+def test_high_band_gain_is_plotted_out_to_its_third_harmonic(tmp_path):
+    frequency = numpy.linspace(150e6, 3e9, 50)
+    curves = [numpy.column_stack([frequency, 22 - code - 10 * (frequency / 1e9 - 0.6) ** 2]) for code in datasheet.CODES]
+    path = tmp_path / "gain.png"
+    datasheet.plot_gain(curves, "tt", path, band=datasheet.HIGH_BAND, title="High band, gain per code")
+    assert path.stat().st_size > 0
+    assert datasheet.harmonic_span(datasheet.HIGH_BAND) == 2500
+    assert datasheet.harmonic_span(datasheet.FIRST_BAND) == 1500
+
+
+@pytest.mark.parametrize("line, hold", [(".param tup=0.2u thold=1.2u tedge=100p", 1.2),
+                                        (".param tup=0.2u thold=2e-6", 2.0)])
+def test_bandstep_hold_is_read_from_the_deck(tmp_path, line, hold):
+    path = tmp_path / "run.sp"
+    path.write_text(f"krabalunfront bandstep bench\n{line}\nvband band 0 pwl(0 0 {{tup+thold}} 0)\n.csparam thold={{thold}}\n")
+    assert datasheet.hold_us(path) == pytest.approx(hold)
+
+
+@pytest.mark.parametrize("text", ["* thold=1.2u in a comment\n", ".param thold=1.2u\n.param thold=2u\n",
+                                  ".param thold=slow\n"])
+def test_bandstep_deck_without_one_hold_fails(tmp_path, text):
+    path = tmp_path / "run.sp"
+    path.write_text("krabalunfront bandstep bench\n" + text)
+    with pytest.raises(DatasheetError):
+        datasheet.hold_us(path)

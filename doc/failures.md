@@ -209,3 +209,19 @@ Fix: a transmission gate (N 2 um, P 4 um, L 0.35 um), which restores 0.64 us at 
 The balance of the first band, tuned for 480 MHz, reads -2.5 to +1.1 deg at 800 MHz over the five corners with the band switches present (balun_hb bench, schematic, no mismatch). Two shares were first tried that slow XP, on the reading of the plan's spread: a gate capacitor on XP of 8 um by 0.5 um switched by its channel (-4.1 to -0.2 deg), and a third of the transmission gate beside R_d switched out (-3.6 to +0.3 deg). Both moved the centre the wrong way, because it already lay below zero.
 
 Fix: a sixth more gate (2 and 4 um) switched in with BAND high, which quickens XP and reads -2.1 to +1.4 deg at 800 MHz, and leaves the first band's devices as they were.
+
+## 29 The high band's phase balance under mismatch at the slow corners
+
+The high band's balance at 800 MHz meets its 5 deg without mismatch at every corner, but not over the 30 seeds of the phase_hb row. The signed error over the seeds is listed below (balun_hb bench, extracted core, the final sign-off run of the high band), with the first band's at 480 MHz beside it.
+
+| corner | high band, 800 MHz: least, mean, largest (deg) | first band, 480 MHz: least, mean, largest (deg) |
+|---|---|---|
+| tt | -0.42, 0.29, 0.98 | -0.67, -0.27, 0.15 |
+| ss_hot | -3.49, -0.27, 3.82 | -3.40, -1.12, 1.40 |
+| ss_cold | -6.05, -1.38, 4.13 | -4.71, -1.58, 1.56 |
+| ff_cold | 0.77, 1.03, 1.30 | 0.08, 0.25, 0.42 |
+| ss_hot_low | 0.39, 3.03, 6.31 | -0.28, 1.35, 3.11 |
+
+The seeds spread the error by about 4 to 5 deg either way at ss_hot and ss_cold, against under 1 deg at tt and ff_cold, where the inverters run at more overdrive. The means lie between -1.38 deg (ss_cold) and +3.03 deg (ss_hot_low), so no share of the gate beside R_d can bring both ends within 5 deg: a shift that takes ss_hot_low in takes ss_cold out. The three settings of the share tried (section 28) moved the means alone. The first band's balance reads 4.71 deg at ss_cold with the band switches present, against 2.36 deg before them, which leaves it 0.29 deg of margin.
+
+Open: the seeds' spread must shrink, by larger devices in the balance path or a balance that tracks the unit stage's pole under mismatch, before the centring can carry the high band. phase_hb stays on signoff/pending with its best figure, 6.31 deg at ss_hot_low.
