@@ -379,7 +379,14 @@ def odd_fit(band, header, netlist, run_dir, fits, best):
         raise BenchError(f"{len(points)} of the levels {', '.join(f'{level:g}' for level in band.tone_levels)} dBm "
                          f"give IM3 above the two-tone floor in the {band.name}, {band.fit_levels} needed")
 
-    sign = model_fit.im3_sign(points[0]["phase_deg"])
+    # An IM3 product near 90 deg to the fundamental gives the real cubic no
+    # sign. The band then runs linear at this corner, and its linear figures
+    # are still printed and compared.
+    try:
+        sign = model_fit.im3_sign(points[0]["phase_deg"])
+    except MeasureError as error:
+        print(f"the {band.name} runs linear at this corner: {error}")
+        return [], (0.0, 0.0)
     signed = [dict(point, ratio=sign * point["ratio"]) for point in points]
     odd = model_fit.fit_odd_terms(signed) if band.fit_levels == 2 else (model_fit.fit_cubic(signed[0]), 0.0)
     for point in points:
@@ -572,7 +579,8 @@ def report_code(band, code, fit, response):
 
 def report_odd(band, best, points, odd, two_tone):
     if not points:
-        print(f"the {band.name} runs linear: its a3 is fitted with {LINEARITY_SWITCH}=1 alone")
+        print(f"the {band.name}'s model carries no odd-order terms at this corner; "
+              f"the high band's a3 is fitted with {LINEARITY_SWITCH}=1 alone")
         return
     terms = "a3 and a5 are" if len(points) == 2 else "a3 alone is"
     print(f"{terms} fitted at code {best}, the code selected for {band.select_hz / 1e6:g} MHz, "
@@ -656,6 +664,8 @@ def bench(header, netlist, run_dir):
     # The sweep comes after every figure, so that its failure leaves them in the log.
     if sweep:
         first = fitted[0]
+        if not first["points"]:
+            raise BenchError("the first band has no odd-order fit at this corner, so the linearity sweep cannot run")
         linearity(header, netlist, run_dir, binary, first["points"], first["best"])
 
 

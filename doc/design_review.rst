@@ -94,8 +94,8 @@ The findings on the plan for the drawn core are listed below, most severe first.
    * - DR11
      - With the core simulated from its GDS, a fault patched into a netlist alone changes nothing that is simulated, so the C_bal fault would be missed.
      - CI failure, a fault that cannot work
-     - Each circuit fault is one slip made in the netlist and in layout/core.tcl alike, with ``make gds`` as its build, so LVS still matches and only the row moves.
-     - the C_bal fault (its gate capacitors 1.5 um long for 0.5 um) fails the phase row with the core extracted, and the load fault (lna_out's loads twice as wide) fails the model's own peak-gain row, because the model is fitted from the patched, extracted core.
+     - Each circuit fault is one slip made in the netlist and in the leaf's layout script alike, with ``make gds`` as its build, so LVS still matches and only the row moves.
+     - the C_bal fault (its gate capacitors 1.5 um long for 0.5 um) fails the phase row at the crossed corner (phase_crossed) with the core extracted, the load fault (lna_out's loads twice as wide) fails the model's own peak-gain row, because the model is fitted from the patched, extracted core, and the band fault (gm_hb's band select taken from one inverter) fails gain_peak_hb.
    * - DR12
      - IIP3 moves from -5.0 to -10.8 dBm between tones of -45 and -35 dBm, so a cubic-only model overstates linearity at high input.
      - false record in the datasheet
@@ -115,7 +115,7 @@ The findings on the plan for the drawn core are listed below, most severe first.
      - Nothing showed the output settling, or the switch nodes recovering, when the code changes during reception.
      - no evidence for a mode change
      - The codestep bench steps the code 3 to 0 and 0 to 3 through the bank's drivers during a -60 dBm tone and prints the time until the switch nodes are within 1% of VDD and the output envelope within 0.5 dB.
-     - row codestep at every corner: 0.75 us at ss_hot, extracted, limit 1 us.
+     - row codestep at every corner: 0.74 us at ss_hot, extracted, limit 1 us.
    * - DR16
      - The supply current is 7.3 mA at tt but 12.6 mA at ff_cold and 2.9 mA at ss_cold, because self-biased inverters follow the process, and no document showed the spread.
      - a user's surprise, no row

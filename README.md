@@ -20,7 +20,7 @@ The circuit is hand-written SPICE in netlist/, one block a file, and the core is
 
 ## Results at tt
 
-The figures below come from `signoff run signoff/krabalunfront.toml` of @@RUNDATE@@, the run from which the datasheet is generated. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design. The first band's rows are listed below, each taken with BAND low and the high-band path present and off.
+The figures below come from `signoff run signoff/krabalunfront.toml` of 2026-12-20 23:56 UTC (the run of revision c3922bb in a fresh clone by .ci/run), the run from which the datasheet is generated. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design. The first band's rows are listed below, each taken with BAND low and the high-band path present and off.
 
 | figure | limit | tt | view |
 |---|---|---|---|
@@ -35,7 +35,7 @@ The figures below come from `signoff run signoff/krabalunfront.toml` of @@RUNDAT
 | supply current | at most 8 mA | 7.30 mA | extracted |
 | transient gain of a -60 dBm tone (function_tt) | at least 22 dB | 25.8 dB | extracted |
 | start-up settling | at most 1 us | 0.53 us | extracted |
-| settling after a code step (codestep) | at most 1 us | 0.60 us | extracted |
+| settling after a code step (codestep) | at most 1 us | 0.59 us | extracted |
 | peaking of the active stages, 10 MHz to 3 GHz | at most 1 dB | 0.09 dB | schematic |
 | least loop phase margin (loops) | at least 45 deg | 85.9 deg | schematic |
 | IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 3.83 dB, missed | schematic |

@@ -163,6 +163,8 @@ The NF at 650 MHz, at the code selected for 650 MHz, is {{nf_hb_tt}} dB at tt an
 
 The real-number model takes BAND as an input, with per-code parameters of the high band fitted by the model bench from the extracted core at each corner. The row model_hb compares its peak gain with the transistors' (section 4.2). The model record of section 4.8 is of the first band.
 
+The share of the gate beside R_d that BAND switches in centres the balance at 800 MHz without mismatch, but the 30 seeds of phase_hb spread the error at ss_cold and ss_hot_low beyond the limit, and their centres lie too far apart for any one share to bring both within it (Design failures, section 29). phase_hb therefore stands in signoff/pending (section 9).
+
 Every row of the first band is taken with BAND low and the high-band path present and off. The first band's worst figures over the five corners of this run are listed below against the same figures before the high band was added (worst over the five corners, extracted, signoff run of revision 8659f2a).
 
 | row       | before the high band | with the high band             |
@@ -278,7 +280,7 @@ The sampler is drawn as a cell of its own by layout/sampler.tcl, which reads its
 
 {{sampler_checks}}
 
-The front end's configuration gives krabalunfront and the sampler their layout keys, so every bench simulates both extracted. Both configurations carry planted faults, each a slip made where a designer could make it. The front end's are made in the netlist and the layout alike: C_bal's gate capacitors 1.5 um long for 0.5 um, which the phase row must catch, lna_out's loads twice as wide, which the model's own peak-gain row must catch, and gm_hb's band select taken from one inverter where it needs two, which turns the high-band path off with BAND high and must fail gain_peak_hb. The core's configuration sets XN's channel track in lna_inv at XP's height, which LVS must catch. The last runs give the results below.
+The front end's configuration gives krabalunfront and the sampler their layout keys, so every bench simulates both extracted. Both configurations carry planted faults, each a slip made where a designer could make it. The front end's are made in the netlist and the layout alike: C_bal's gate capacitors 1.5 um long for 0.5 um, which the phase row at the crossed corner (phase_crossed) must catch, lna_out's loads twice as wide, which the model's own peak-gain row must catch, and gm_hb's band select taken from one inverter where it needs two, which turns the high-band path off with BAND high and must fail gain_peak_hb. The core's configuration sets XN's channel track in lna_inv at XP's height, which LVS must catch. The last runs give the results below.
 
 {{faults}}
 
