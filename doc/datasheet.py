@@ -1210,6 +1210,14 @@ def faults(results):
     return table(["configuration", "fault", "status", "result"], lines)
 
 
+def faults_missed(results):
+    """The planted faults that the last runs did not catch, or None when every one was caught."""
+    lines = [[report["name"], item["name"], fault_text(item["text"])]
+             for report in (results.report, results.core_report)
+             for item in report["checks"].get("faults", {}).get("items", []) if item["status"] != "pass"]
+    return table(["configuration", "fault", "result"], lines) if lines else None
+
+
 def rows_met(results):
     """The count of binding and project rows while signoff/pending is empty, when every one is met."""
     if results.pending:
@@ -1431,6 +1439,7 @@ FILLERS = {
     "faults":               faults,
     "rows_met":             rows_met,
     "pending":              pending,
+    "faults_missed":        faults_missed,
     "stretch_missed":       stretch_missed,
     "crossed_missed":       needing("crossed", crossed_missed),
     "records_missing":      records_missing,

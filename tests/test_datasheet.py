@@ -404,3 +404,29 @@ def test_bandstep_deck_without_one_hold_fails(tmp_path, text):
     path.write_text("krabalunfront bandstep bench\n" + text)
     with pytest.raises(DatasheetError):
         datasheet.hold_us(path)
+
+
+# ------------------------------------------------------------------------------
+# Planted faults
+# ------------------------------------------------------------------------------
+
+class Reports:
+    def __init__(self, front, core):
+        self.report = {"name": "krabalunfront", "checks": {"faults": {"items": front}}}
+        self.core_report = {"name": "krabalunfront_core", "checks": {"faults": {"items": core}}}
+
+
+def fault(name, status, text="caught by spec:phase_crossed"):
+    return {"name": name, "status": status, "text": text}
+
+
+def test_every_fault_caught_leaves_nothing_missed():
+    assert datasheet.faults_missed(Reports([fault("cbal_wide", "pass")], [fault("xn_track_short", "pass")])) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_uncaught_faults_are_listed_with_their_configuration(order):
+    front = [fault("cbal_wide", "pass"), fault("load_double", "fail", "no item of spec:model_gain went from pass to fail")]
+    missed = datasheet.faults_missed(Reports(front[::order], [fault("xn_track_short", "fail", "lvs matched")]))
+    assert "| krabalunfront      | load_double    | no item of spec:model_gain went from pass to fail |" in missed
+    assert "xn_track_short" in missed and "cbal_wide" not in missed

@@ -292,6 +292,10 @@ Every open item stands in signoff/pending and is printed by CI. The items are li
 
 {{pending}}
 
+The planted faults below were not caught by the last runs, which fails the verdict of their configuration. Each stays in, with its result in section 8.
+
+{{faults_missed}}
+
 The stretch rows below are missed. They gate nothing, and signoff prints each as a note.
 
 {{stretch_missed}}

@@ -466,6 +466,12 @@ Every open item stands in signoff/pending and is printed by CI. The items are li
 |-------------------------------|----------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
 | `krabalunfront:spec:phase_hb` | 6.31 deg at ss_hot_low and 6.05 deg at ss_cold over 30 seeds against 5 deg; the seeds spread the slow corners by 4 to 5 deg at 800 MHz and the nominal centres lie 4.4 deg apart (Design failures, section 29) |
 
+The planted faults below were not caught by the last runs, which fails the verdict of their configuration. Each stays in, with its result in section 8.
+
+| configuration | fault       | result                                                                                                                                                                                                                                                                                                                                                                               |
+|---------------|-------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| krabalunfront | load_double | no item of spec:model_gain went from pass to fail (error model_gain: 1 of 5 runs gave no value: at ss_hot_low, the command of bench model exited with 1: error: the IM3 product lies at 89 deg, so its sign is undefined; see /tmp/ci/main/build/signoff/krabalunfront/faults/load_double/run/spec/model/ss_hot_low/command.log); see build/signoff/krabalunfront/faults/load_double |
+
 The stretch rows below are missed. They gate nothing, and signoff prints each as a note.
 
 | row                    | limit      | tt   | view      |
