@@ -135,10 +135,9 @@ proc first_stage {netlist kind bit x nbase pbase x2} {
 # Bank of either band
 # ------------------------------------------------------------------------------
 # cell and netlist name the leaf, input its RF port. gate is nor or nand, the
-# first stage of each code bit with BAND. fixed is 1 where the netlist holds
-# a fixed trim capacitor xct.
+# first stage of each code bit with BAND.
 
-proc mim_bank {cell netlist input gate fixed} {
+proc mim_bank {cell netlist input gate} {
 
     # The kit's SRAM library also holds a cell named bank, and load would
     # read that one from the search path, so the cell is made new in memory.
@@ -152,10 +151,10 @@ proc mim_bank {cell netlist input gate fixed} {
     # Floorplan
     # --------------------------------------------------------------------------
     # Left to right: code and BAND lanes, VDD strap, drivers, VSS strap,
-    # switches, the S0 riser and the S via stacks, then the 2 x 2 MIM array
-    # (cu1a cu1b over cu0 and the fixed trim). xpu1 fills the gap between the
-    # two bits, xpu0 runs in a band over the array. Everything right of the
-    # switches follows sw1's ring and the unit.
+    # switches, the S0 riser and the S via stacks, then the MIM array of
+    # cu1a cu1b over cu0. xpu1 fills the gap between the two bits, xpu0 runs
+    # in a band over the array. Everything right of the switches follows the
+    # switches' ring and the unit.
 
     set unit      [dict get [sizes $netlist xcu0] w]
     set input_x   {0.4 0.8}
@@ -164,26 +163,51 @@ proc mim_bank {cell netlist input gate fixed} {
     set stage_a_x 2.29
     set stage_b_x 4.85
     set vss_x     7.5
-    set switch_x  10.1
-    set bit_y     {0.3 24.8}
-    set trim_bit  36.3
-    set input_y   {3.3 26.025 37.525}
     set band_in_y 18.0
     set unit0_y   3.6
-    set trim_y    3.15
     set top_y     [expr {$unit0_y + $unit + 2.65}]
     set pu0_y     [expr {$top_y + $unit + 0.8}]
-    set pb_y      48.2
-    set height    52.0
+    set bridge_y  [expr {$top_y + $unit + 1.5}]
 
-    # sw0 is right-aligned under sw1
-    lassign [fingers $netlist xsw1] w1 l1 nf1
+    # GT and PB cross over the S1 bridge on metal5, so a large unit raises
+    # them and the top rail
+    set gt_y      [expr {max(44.8, $bridge_y + 4.0)}]
+    set pb_y      [expr {$gt_y + 3.4}]
+    set height    [expr {$pb_y + 3.8}]
+
+    # Rows from the bottom: bit 0, xpu1, bit 1 and the trim bit, at 0.3,
+    # 12.4, 24.8 and 36.3 um or higher where the row below needs the room.
+    # Each p device stands its n device's finger plus 2.37 um over the n.
+    set pu1_x    2.06
+    set pu1_n    15
+    set bit_y(0) 0.3
+    foreach bit {0 1 t} {
+        set size [fingers $netlist xn${bit}b]
+        set p_y($bit) [expr {$bit_y($bit) + [lindex $size 0] + 2.37}]
+        set nfet($bit) [mos nfet_01v8 xn${bit}b $stage_b_x $bit_y($bit) {*}$size {S D}]
+        set pfet($bit) [mos pfet_01v8 xp${bit}b $stage_b_x $p_y($bit) {*}[fingers $netlist xp${bit}b] {D S}]
+        if {$bit eq "0"} {
+            set pu1_y [expr {max(12.4, [dict get $pfet(0) yt] + 0.9)}]
+            set seg1  [meander $netlist xpu1 $pu1_x $pu1_y $pu1_n]
+            lassign [ring xpu1] - cy - ry
+            set bit_y(1) [expr {max(24.8, $cy + $ry + 1.685)}]
+        } elseif {$bit eq "1"} {
+            set bit_y(t) [expr {max(36.3, [dict get $pfet(1) yt] + 1.47)}]
+        }
+    }
+
+    # switches right-aligned, the wider one at switch_x clear of the pull-downs
+    set switch_x [expr {max(10.1, [dict get $nfet(0) xr] + 0.85, [dict get $nfet(1) xr] + 0.85)}]
     lassign [fingers $netlist xsw0] w0 l0 nf0
-    set sw1 [mos nfet_01v8_lvt xsw1 $switch_x [lindex $bit_y 1] $w1 $l1 $nf1 {S D}]
-    set sw0 [mos nfet_01v8_lvt xsw0 [expr {$switch_x + ($nf1 - $nf0) * [pitch nfet_01v8_lvt $l0 $nf0]}] \
-        [lindex $bit_y 0] $w0 $l0 $nf0 {S D}]
+    lassign [fingers $netlist xsw1] w1 l1 nf1
+    set nf [expr {max($nf0, $nf1)}]
+    set sw1 [mos nfet_01v8_lvt xsw1 [expr {$switch_x + ($nf - $nf1) * [pitch nfet_01v8_lvt $l1 $nf1]}] \
+        $bit_y(1) $w1 $l1 $nf1 {S D}]
+    set sw0 [mos nfet_01v8_lvt xsw0 [expr {$switch_x + ($nf - $nf0) * [pitch nfet_01v8_lvt $l0 $nf0]}] \
+        $bit_y(0) $w0 $l0 $nf0 {S D}]
 
-    # xpu0 ends about 40 um right of sw1, and the trim column keeps clear of it
+    # xpu0 ends about 40 um right of the switches, and the trim column keeps
+    # clear of it
     set edge     [dict get $sw1 xr]
     set riser_x  [list [expr {$edge + 0.47}] [expr {$edge + 0.77}]]
     set stack_x  [list [expr {$edge + 1.12}] [expr {$edge + 2.32}]]
@@ -196,55 +220,40 @@ proc mim_bank {cell netlist input gate fixed} {
     # Rails and straps
     # --------------------------------------------------------------------------
     # The VSS strap widens over xpu1 and meets sw1's source bus, which
-    # carries the RF current of branch 1.
+    # carries the RF current of branch 1. Its wide part ends at least 0.5 um
+    # over bit 1's pull-down bus, because Magic reads a smaller step there,
+    # under xpu0's tie, as a met3.3c spacing.
 
     rect metal3 0 0 $width 2.0
     rect metal3 0 [expr {$height - 2.0}] $width $height
     rect metal3 [lindex $vdd_x 0] 2.5 [lindex $vdd_x 1] $height
-    rect metal3 $vss_x 0 11.5 12.2
-    rect metal3 $vss_x 12.2 13.7 25.7
+    set strap_y [expr {$pu1_y - 0.2}]
+    set meet_y  [expr {max([lindex [dict get $sw1 S] 3], [lindex [dict get $nfet(1) S] 3] + 0.5)}]
+    rect metal3 $vss_x 0 11.5 $strap_y
+    rect metal3 $vss_x $strap_y 13.7 $meet_y
 
     # --------------------------------------------------------------------------
     # MIM array
     # --------------------------------------------------------------------------
     # Units are squares with the bottom plate on metal3. The kit draws each
     # bottom-plate contact as a via3 strip right of the plate, so the units'
-    # strips give the RF input on metal4 between the columns. The fixed trim is turned so that its strip, which is VSS,
-    # lands on the VSS rail.
+    # strips give the RF input on metal4 between the columns.
 
     device sky130_fd_pr__cap_mim_m3_1 xcu1a $left_x  $top_y   {*}[sizes $netlist xcu1a]
     device sky130_fd_pr__cap_mim_m3_1 xcu1b $right_x $top_y   {*}[sizes $netlist xcu1b]
     device sky130_fd_pr__cap_mim_m3_1 xcu0  $left_x  $unit0_y {*}[sizes $netlist xcu0]
 
+    # the bus starts at the left column's strips, and the right unit's strip
+    # drops to it
     set strip_x  [list [expr {$left_x + $unit + 1.36}] [expr {$left_x + $unit + 1.84}]]
     set strip_xr [list [expr {$right_x + $unit + 1.36}] [expr {$right_x + $unit + 1.84}]]
     rect metal4 [lindex $strip_x 0] [expr {$unit0_y + $unit + 0.1}] [lindex $strip_x 1] [expr {$top_y + 0.4}]
-
-    if {$fixed} {
-        set trim [dict get [sizes $netlist xct] w]
-        device sky130_fd_pr__cap_mim_m3_1 xct $right_x [expr {$trim_y - 1.46}] {*}[sizes $netlist xct]
-        select cell xct
-        clockwise 90
-        set trim_top [list [expr {$right_x + 0.395}] [expr {$right_x + $trim + 0.005}] \
-                           [expr {$trim_y + 0.395}] [expr {$trim_y + $trim + 0.005}]]
-
-        # the left column's strips to the trim's top plate, and the right
-        # unit's strip down to it
-        rect metal4 [lindex $strip_x 0] [expr {$unit0_y + 0.4}] [expr {[lindex $trim_top 0] + 0.3}] [expr {$unit0_y + $unit - 0.6}]
-        rect metal4 [expr {[lindex $strip_xr 0] - 0.16}] [expr {[lindex $trim_top 3] - 0.4}] [lindex $strip_xr 1] [expr {$top_y + 0.4}]
-        rect metal4 [expr {[lindex $trim_top 1] - 1.0}] [expr {[lindex $trim_top 3] - 1.2}] [lindex $strip_xr 1] [expr {[lindex $trim_top 3] - 0.4}]
-        set rf [list metal4 [expr {[lindex $trim_top 1] - 0.3}] 7.0 $width 15.0]
-    } else {
-        # the bus starts at the left column's strips, and the right unit's
-        # strip drops to it
-        rect metal4 [expr {[lindex $strip_xr 0] - 0.16}] 14.5 [lindex $strip_xr 1] [expr {$top_y + 0.4}]
-        set rf [list metal4 [lindex $strip_x 0] 7.0 $width 15.0]
-    }
+    rect metal4 [expr {[lindex $strip_xr 0] - 0.16}] 14.5 [lindex $strip_xr 1] [expr {$top_y + 0.4}]
+    set rf [list metal4 [lindex $strip_x 0] 7.0 $width 15.0]
 
     # S1: the two unit top plates joined on metal5 across the input strip.
     # Via4 can't sit on a plate's via3 field, so each plate gets a metal4
     # tab over its top edge to carry the via4.
-    set bridge_y [expr {$top_y + $unit + 1.5}]
     foreach x [list [expr {$left_x + $unit - 1.4}] [expr {$right_x + 1.8}]] {
         rect metal4 [expr {$x - 1.4}] [expr {$top_y + $unit - 0.6}] [expr {$x + 1.4}] [expr {$bridge_y + 1.4}]
         stack $x $bridge_y metal4 metal5 2.6 2.6
@@ -289,11 +298,7 @@ proc mim_bank {cell netlist input gate fixed} {
     # --------------------------------------------------------------------------
     # Snakes of 0.35 um poly, their segment lengths from the netlist
 
-    set pu1_x 2.06
-    set pu1_y 12.4
-    set pu1_n 15
     set pu0_n 47
-    set seg1 [meander $netlist xpu1 $pu1_x $pu1_y $pu1_n]
     set pu0_x [expr {([lindex $riser_x 0] + [lindex $riser_x 1]) / 2.0 - 0.74}]
 
     # A small unit lowers the band into sw1's ring, so it keeps the poly
@@ -332,7 +337,7 @@ proc mim_bank {cell netlist input gate fixed} {
     stack $pu0_x $tie_y li metal2 0.17 1.0
     rect metal2 [expr {$vss_x + 0.2}] [expr {$tie_y - 0.4}] $pu0_x [expr {$tie_y + 0.4}]
     stack [expr {$vss_x + 0.5}] $tie_y metal2 metal3 0.6 0.6
-    rect metal3 $vss_x 25.7 [expr {$vss_x + 1.0}] [expr {$tie_y + 0.5}]
+    rect metal3 $vss_x $meet_y [expr {$vss_x + 1.0}] [expr {$tie_y + 0.5}]
 
     # --------------------------------------------------------------------------
     # Gate drivers
@@ -345,10 +350,12 @@ proc mim_bank {cell netlist input gate fixed} {
     # to the switch's gate riser.
 
     set pins {}
-    foreach bit {0 1 t} base [list {*}$bit_y $trim_bit] pin {CODE0 CODE1 TRIM} in_y $input_y {
-        set pbase [expr {$base + 4.37}]
-        set nb [mos nfet_01v8 xn${bit}b $stage_b_x $base {*}[fingers $netlist xn${bit}b] {S D}]
-        set pb [mos pfet_01v8 xp${bit}b $stage_b_x $pbase {*}[fingers $netlist xp${bit}b] {D S}]
+    foreach bit {0 1 t} pin {CODE0 CODE1 TRIM} {
+        set base  $bit_y($bit)
+        set pbase $p_y($bit)
+        set nb    $nfet($bit)
+        set pb    $pfet($bit)
+        set in_y  [expr {max(3.3, $base + 1.225)}]
         set kind [expr {$bit eq "t" ? "inverter" : $gate}]
         set first [first_stage $netlist $kind $bit $stage_a_x $base $pbase $stage_b_x]
 
@@ -388,12 +395,12 @@ proc mim_bank {cell netlist input gate fixed} {
         foreach bar [list [dict get $nb GB] [dict get $nb G] [dict get $pb G]] {
             rect metal2 $b1 [lindex $bar 2] [lindex $bar 0] [lindex $bar 3]
         }
-        set bx [dict get $nb cx]
+        set bx [dict get $pb cx]
         rect metal1 [expr {$bx - 0.13}] [lindex [dict get $nb G] 2] [expr {$bx + 0.13}] [lindex [dict get $pb GB] 3]
 
         # G: second drains joined right of the gate bars, then across to the
         # switch's riser between the two devices
-        set gx [expr {$bx + 0.62}]
+        set gx [expr {[lindex [dict get $nb G] 1] + 0.18}]
         set dn [dict get $nb D]
         set dp [dict get $pb D]
         rect metal2 [lindex $dn 0] [lindex $dn 2] [expr {$gx + 0.3}] [lindex $dn 3]
@@ -459,11 +466,11 @@ proc mim_bank {cell netlist input gate fixed} {
     stack $tab_x $st_y metal4 metal5 2.6 1.3
     probe inner ST metal4 [expr {$tab_x - 1.2}] [expr {$unit_y + $cut}] [expr {$tab_x - 0.6}] [expr {$unit_y + $cut + 0.6}]
 
-    # GT: both gate bars to a riser left of the ring, up to metal5
+    # GT: both gate bars to a riser left of the ring, on up to gt_y and metal5
     set gb [dict get $swt GB]
     set gx [gate_riser $swt]
     probe inner GT metal2 $gx [lindex $gb 3] [expr {$gx + 0.28}] [expr {[lindex $gb 3] + 0.3}]
-    set gt_y 44.8
+    rect metal2 $gx [lindex [dict get $swt G] 2] [expr {$gx + 0.28}] [expr {$gt_y + 0.3}]
     set gsx [expr {$gx - 0.7}]
     rect metal2 [expr {$gsx - 0.3}] [expr {$gt_y - 0.3}] [expr {$gx + 0.28}] [expr {$gt_y + 0.3}]
     stack $gsx $gt_y metal2 metal5 0.5 0.5
@@ -541,5 +548,5 @@ proc mim_bank {cell netlist input gate fixed} {
 
 proc draw_bank {} {
     global here
-    return [mim_bank bank [file join $here .. netlist bank.sp] RFIN nor 1]
+    return [mim_bank bank [file join $here .. netlist bank.sp] RFIN nor]
 }

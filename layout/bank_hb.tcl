@@ -9,5 +9,5 @@
 
 proc draw_bank_hb {} {
     global here
-    return [mim_bank bank_hb [file join $here .. netlist bank_hb.sp] RFIN_HB nand 0]
+    return [mim_bank bank_hb [file join $here .. netlist bank_hb.sp] RFIN_HB nand]
 }

@@ -109,7 +109,7 @@ def test_bank_devices_from_the_netlist():
     assert devices["xswt"] == [("d", "ST"), ("g", "GT"), ("s", "VSS"), ("b", "VSS")]
     assert devices["xda"] == [("r0", "VDD"), ("r1", "PB"), ("b", "VSS")]
     assert devices["xp0c"] == [("d", "P0"), ("g", "BAND"), ("s", "VDD"), ("b", "VDD")]
-    assert len(devices) == 29
+    assert len(devices) == 28
 
 
 def test_device_of_unknown_kind_fails(tmp_path):

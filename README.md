@@ -70,7 +70,7 @@ The same run covers ss_hot, ss_cold and ff_cold, and ss_hot_low (ss, 1.62 V, 85 
 
 ## Layout
 
-The core is drawn in Magic by layout/core.tcl from the kit's device generators. It sources one file per leaf (layout/bank.tcl, bank_hb.tcl, lna_in.tcl, gm_hb.tcl, lna_inv.tcl and lna_out.tcl) and writes build/gds/krabalunfront.gds. The first band's four leaves sit in a row in signal order on a common VSS rail. The high band's bank and transconductor form a second row under the first band's bank and input stage, flipped about the same VSS rail, with a VDD bus of their own strapped to the upper one at the right end. CODE0, CODE1, TRIM and BAND rise in a metal4 column left of both banks, and BAND reaches the two input stages and the unit stage on metal5 over the VSS rail. RFIN and RFIN_HB are metal4 ports over their banks' RF pins. Each bank carries the TRIM branch and the VDD/4 divider in a column right of its MIM array. A second configuration, signoff/krabalunfront_core.toml, holds the drawn core with DRC in KLayout and Magic, LVS against krabalunfront and one row on the core alone. The picture below was rendered from the GDS by `make datasheet`.
+The core is drawn in Magic by layout/core.tcl from the kit's device generators. It sources one file per leaf (layout/bank.tcl, bank_hb.tcl, lna_in.tcl, gm_hb.tcl, lna_inv.tcl and lna_out.tcl) and writes build/gds/krabalunfront.gds. The first band's four leaves sit in a row in signal order on a common VSS rail. The high band's bank and transconductor form a second row under the first band's bank and input stage, flipped about the same VSS rail, with a VDD bus of their own strapped to the upper one at the right end. CODE0, CODE1, TRIM and BAND rise in a metal4 column left of both banks, and BAND reaches the two input stages and the unit stage on metal5 over the VSS rail. RFIN and RFIN_HB are metal4 ports over their banks' RF pins. Each bank carries the TRIM branch and the divider that biases its open switch nodes (VDD/6 in the first band, VDD/4 in the high band) in a column right of its MIM array. A second configuration, signoff/krabalunfront_core.toml, holds the drawn core with DRC in KLayout and Magic, LVS against krabalunfront and one row on the core alone. The picture below was rendered from the GDS by `make datasheet`.
 
 ![core layout](doc/plots/core_layout.png)
 

@@ -33,15 +33,15 @@ The blocks and their design values are listed below. Every inverter uses nfet_01
 
 | block   | contents                                                                                                                                           | main values                                                                                                |
 |---------|----------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------|
-| bank    | fixed trim, a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, a trim unit switched by TRIM, res_high_po pull-ups from a divider at VDD/4, a NOR of each code bit with BAND and an inverter as its gate driver, two inverters for TRIM | unit 0.50 pF with its bottom plate on RFIN, fixed trim 0.10 pF, trim unit 0.34 pF, switches 40, 80 and 384 um, pull-ups 279, 139 and 139 kOhm, divider 56 and 19 kOhm (24 uA) |
+| bank    | a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, a trim unit switched by TRIM, res_high_po pull-ups from a divider at VDD/6, a NOR of each code bit with BAND and an inverter as its gate driver, two inverters for TRIM | unit 0.62 pF with its bottom plate on RFIN, trim unit 0.34 pF, switches 140, 80 and 384 um, driver pull-downs 32 um, pull-ups 279, 139 and 139 kOhm, divider 63 and 12.5 kOhm (24 uA) |
 | lna_in  | Cc as four MIM units, Rb switched to X1, 2g1 with an N footer, into g1, and the band select                                                         | Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm, footer 192 um                                               |
-| bank_hb | the bank's structure without the fixed trim, with larger switches and NAND gates of the code bits and BAND                                           | unit 0.44 pF, switches 80, 160 and 384 um, pull-ups 232, 116 and 139 kOhm, divider 56 and 19 kOhm (24 uA)   |
+| bank_hb | the bank's structure with NAND gates of the code bits and BAND, and the divider at VDD/4                                                             | unit 0.44 pF, switches 80, 160 and 384 um, pull-ups 232, 116 and 139 kOhm, divider 56 and 19 kOhm (24 uA)   |
 | gm_hb   | Cc as six MIM units, Rb switched to X1, a transconductor near 2.5 g1 with an N footer, and the band select                                          | Cc 6.0 pF, Rb 48 kOhm, transconductor 44 and 88 um, footer 384 um                                          |
 | lna_inv | g2 into g2, R_d with a transmission gate beside it, a share of the gate on in the high band, and C_bal as the gate capacitance of an lvt pair on XP | g2 6.0 mS, R_f 355 Ohm, R_d 274 Ohm, gate 12 and 24 um, high-band share 2 and 4 um, C_bal 0.12 pF          |
 | lna_out | two matched halves, 2g3 into g3 each                                                                                                               | g3 4.3 mS, R_f 497 Ohm                                                                                     |
 | sampler | downconverter input, an nfet_01v8_lvt track switch into 0.5 pF MIM, drawn as a cell of its own | switch 60 um, hold 0.5 pF |
 
-Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The trim, the pull-ups and C_bal were set on the extracted core (Design failures, sections 13, 15, 16 and 24). The trim unit's switch is wide because its resistance, on with no board, lies in series with the unit at every code, and the open switch nodes sit at VDD/4 so that the off switches stay out of drain-induced leakage at the hot corners (Design failures, section 24). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
+Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The bank's units, its switches and its bias, the pull-ups and C_bal were set on the extracted core (Design failures, sections 15, 16, 24 and 30). The bank must reach 2.5 pF at 320 MHz and leave at most 1.1 pF at 480 MHz at every corner, and the MIM corners move a unit by about 12% either way, so its range at tt runs from about 1.02 to 2.82 pF. The branch-0 switch is 3.5 times the unit's share of width, because code 1 is the code for 403.5 MHz at every corner and its resistance sets the bank's noise there, and because its off capacitance raises codes 0 and 2 alone, which narrows the widest step. The off switches' gates are held by 32 um pull-downs, because the driver's resistance in series with a switch's Cgd is a loss at RFIN. The trim unit's switch is wide because its resistance, on with no board, lies in series with the unit at every code. The open switch nodes of the first band's bank sit at VDD/6, which keeps the off switches out of drain-induced leakage at the hot corners and lets the pull-ups settle a code step in ln 17 time constants (Design failures, sections 24 and 30). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
 
 Each band's transconductor is switched by an nfet_01v8 footer in its N source, where the switch sees the whole supply as overdrive. When the band is not selected, the footer opens and the gate is pulled to VDD through Rb, so that the P device is off, Cc floats and the N device's open source hangs only the footer's drain on X1. A switch between the drains and X1 would sit at mid-rail with about 0.1 V of overdrive at ss_hot (Design failures, section 26). Rb joins X1 through a transmission gate, because an N switch alone near mid-rail slowed the self-bias loop (Design failures, section 27). Each code bit reaches the first band's bank through a NOR with BAND and the high band's through a NAND, so that the first band's bank sits at code 3 in the high band and the high band's at code 0 in the first band. In the high band a sixth more of the gate beside R_d is switched in, which centres the balance at 800 MHz (Design failures, section 28).
 
@@ -211,7 +211,7 @@ A 433 MHz blocker was run against a -60 dBm 403.5 MHz tone, both from the 50 Ohm
 
 {{blocker_table}}
 
-The largest input that the IP accepts is {{largest_input}} dBm at 433 MHz, its 1 dB desensitisation level. The open switch nodes sit at VDD/4, so a blocker no longer lifts an open switch's drain above the supply, and the largest voltage on any device of the bank stays within {{blocker_margin}} mV of the supply up to -10 dBm. It is the closed switch's gate to drain. At ff_cold the supply itself is 1.98 V, so that pair reads above 1.98 V at every level.
+The largest input that the IP accepts is {{largest_input}} dBm at 433 MHz, its 1 dB desensitisation level. The open switch nodes sit at VDD/6, so a blocker no longer lifts an open switch's drain above the supply, and the largest voltage on any device of the bank stays within {{blocker_margin}} mV of the supply up to -10 dBm. It is the closed switch's gate to drain. At ff_cold the supply itself is 1.98 V, so that pair reads above 1.98 V at every level.
 
 ## 6 Port to SKY130
 
@@ -223,7 +223,7 @@ The changes from the reference design (A 300-800 MHz tunable LC filter and linea
 | devices and P/N sizing | 65 nm inverters                        | lvt N and P at L = 0.35 um, P/N width 2                                                                           | Standard-Vt inverters at 1.62 V and -20 C run near threshold and lose most of their gm (Design failures, section 1). lvt devices hold it over the corners, and P/N 2 centres the trip point. |
 | feedback resistors     | R = 1/g, 2R for g                      | R_f = 2/(g - gds) per stage, res_high_po                                                                          | The load's own gds takes part of its current, so R = 2/g leaves O short of mirroring X (Design failures, section 6). |
 | phase balance          | suggested capacitor at the direct path | R_d and a transmission gate in parallel, into C_bal as the gate capacitance of an lvt pair on XP                  | Delays XP by the unit stage's pole. The gate's share of the conductance follows g2 where the resistor corner runs against the transistors', and C_bal follows the oxide of the lna_out inputs, not the MIM corner. The phase error stays within {{phase_worst}} deg over {{seeds}} seeds at every corner (sections 4.6 and 4.9). |
-| tank capacitors        | 0.5 and 1.2 pF, MOS switched           | 2-bit bank of equal MIM units with their bottom plates on RFIN, a trim and a trim unit switched by TRIM, lvt switches, res_high_po pull-ups to VDD/4 | Equal units keep the binary steps even, and coverage stays within {{coverage_worst}} dB at every corner. The bottom plates' parasitic adds to every code and the trim takes it back. The pull-ups reverse-bias the off switch at VDD/4, which keeps it out of drain-induced leakage and off the supply under a blocker. |
+| tank capacitors        | 0.5 and 1.2 pF, MOS switched           | 2-bit bank of equal MIM units with their bottom plates on RFIN, a trim unit switched by TRIM, lvt switches, res_high_po pull-ups to VDD/6 | Equal units keep the binary steps even in MIM, and the wide branch-0 switch narrows the widest step, so that the bank spans 1.1 to 2.5 pF at every MIM corner and coverage stays within {{coverage_worst}} dB at every corner. The bottom plates' parasitic adds to every code. The pull-ups reverse-bias the off switch at VDD/6, which keeps it out of drain-induced leakage and off the supply under a blocker. |
 
 ## 7 Measurement
 
@@ -264,7 +264,7 @@ The placement choices that the figures depend on are listed below.
 
 | block   | layout |
 |---------|--------|
-| bank    | the four MIMs in a 2 by 2 array, the switches beside the units' top-plate connections, the pull-ups as snakes over the array and between the bits, RFIN gathering the units' bottom plates and the trim's top plate on metal4 and leaving on the right edge; right of the array a column with the trim unit over the RFIN bus and its switch above it, then the trim unit's pull-up and the VDD/4 divider; the bias PB and the trim switch's gate on metal5 over the array |
+| bank    | the three MIM units as two over one, the switches beside the units' top-plate connections (sw0, the wider, under sw1 and right-aligned with it), the pull-ups as snakes over the array and between the bits, RFIN gathering the units' bottom plates on metal4 and leaving on the right edge; right of the array a column with the trim unit over the RFIN bus and its switch above it, then the trim unit's pull-up and the VDD/6 divider; the bias PB and the trim switch's gate on metal5 over the array |
 | bank_hb | drawn by the same procedure as bank, with NAND first stages and no fixed trim, flipped under bank |
 | lna_in  | Cc as a 2 by 2 array of 22.3 um units, RFIN entering on metal4, G taken off the array's edge at two short points, the transconductor on its footer over the VSS rail, the bias switches and band inverters in a P and an N row above it, Rb as a snake over them |
 | gm_hb   | drawn by lna_in's procedures, Cc as a 3 by 2 array so that the cell has lna_in's height, X1 leaving through the transconductor's channel to the right edge, flipped under lna_in |

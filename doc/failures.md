@@ -225,3 +225,17 @@ The high band's balance at 800 MHz meets its 5 deg without mismatch at every cor
 The seeds spread the error by about 4 to 5 deg either way at ss_hot and ss_cold, against under 1 deg at tt and ff_cold, where the inverters run at more overdrive. The means lie between -1.38 deg (ss_cold) and +3.03 deg (ss_hot_low), so no share of the gate beside R_d can bring both ends within 5 deg: a shift that takes ss_hot_low in takes ss_cold out. The three settings of the share tried (section 28) moved the means alone. The first band's balance reads 4.71 deg at ss_cold with the band switches present, against 2.36 deg before them, which leaves it 0.29 deg of margin.
 
 Open: the seeds' spread must shrink, by larger devices in the balance path or a balance that tracks the unit stage's pole under mismatch, before the centring can carry the high band. phase_hb stays on signoff/pending with its best figure, 6.31 deg at ss_hot_low.
+
+## 30 The bank's range at the MIM corners
+
+The bank was sized at nominal MIM, 1.063 pF at code 0 and 480 MHz and 2.521 pF at code 3 and 320 MHz (tt). Held at every corner, code 0 read 1.120 pF at ss_hot and 1.111 pF at ss_cold against 1.1 pF, and code 3 read 2.268 pF at ss_hot_low and 2.291 pF at ff_cold against 2.5 pF (cap bench, extracted). Over the corners code 0 moves by +5 to -7% and code 3 by +10 to -10%, so the range at tt must run from about 1.04 to 2.78 pF. With equal binary steps this widens the step from code 0 to code 1 most, and it raises code 1, the code for 403.5 MHz at every corner, where NF at ss_hot had 0.12 dB of margin. Three attempts were run at the five corners of the sign-off on the extracted netlist of the previous core with the bank's devices resized in it, so that the old wiring's parasitics stayed (ac, cap, noise, ac_board, ac_shared, codestep and startup benches).
+
+| attempt | what it gave |
+|---|---|
+| units of 17.4 um (0.61 pF), no fixed trim, switches as before | code 0 at most 1.007 pF and code 3 at least 2.499 pF, but coverage 3.01 to 3.12 dB at tt, ss_hot and ss_cold, and NF 3.62 dB at ss_hot, because the larger unit of code 1 puts more of sw0's 18 Ohm into the tank and its peak fell from 378 to 375 MHz. Units of 17.0 um left code 3 at 2.43 pF, coverage at 2.99 dB and NF at 3.47 dB |
+| units of 17.6 um and sw0 of 160 um, whose off capacitance raises codes 0 and 2 alone and narrows the step from code 0 to code 1 | coverage 2.71 dB, NF 3.34 dB at ss_hot, code 0 at most 1.066 pF and code 3 at least 2.537 pF, but the open bank's shunt fell to 68.6 kOhm at ss_hot_low, because the driver's 250 Ohm lay in series with four times the Cgd. Pull-downs of 32 um brought it back to 84.1 kOhm, but the larger units and sw0's capacitance slowed the switch nodes, to 0.96 us after a code step and 0.93 us after start-up at ss_hot. Pull-ups short enough for 0.83 and 0.76 us left 74.4 kOhm |
+| the same with the open switch nodes at VDD/6 in place of VDD/4 | a code step settles in ln 17 time constants in place of ln 25: 0.86 us after a code step and 0.79 us after start-up at ss_hot, with 82.7 kOhm of open bank, coverage 2.72 dB, coverage_board 2.80 dB and NF 3.34 dB at ss_hot |
+
+The pull-ups' loss at RFIN is R ((Cu + Cs) / Cu)^2 and their time constant R (Cu + Cs), with Cs the switch node's own capacitance, so at a given settling time larger units load the tank more. That, not the capacitance, bound the third attempt.
+
+Fix: the third attempt, drawn, with sw0 at 140 um to centre code 0 and code 3 between their limits after the new drawing added about 0.017 pF at RFIN. The fixed trim is gone. Over the five corners code 0 reads 0.975 to 1.077 pF and code 3 2.554 to 3.113 pF, coverage 2.28 to 2.70 dB, coverage_board 2.10 to 2.78 dB, the lowest peak gain 22.43 dB at ss_hot (was 22.61 dB), NF 3.39 dB at ss_hot (was 3.38 dB), the open bank 83.2 kOhm at ss_hot_low (was 81.3 kOhm), the code step 0.87 us and start-up 0.80 us at ss_hot (were 0.74 and 0.68 us), all extracted except the open bank (bank schematic), from `signoff sim` of those benches at the five corners on the drawn bank, before and after. The coverage margin fell from 0.88 to 0.30 dB, the trade named in Design review, DR1.
