@@ -24,13 +24,13 @@ The findings are listed below, most severe first.
    * - DR1
      - 1.1 and 2.5 pF held at the MIM corners widen the top binary step until codes 1 and 0 cross about 3 dB below both peaks (coverage 3.05 to 3.19 dB).
      - blocks a binding row
-     - 0.62 pF units, no fixed trim, a 140 um branch-0 switch narrowing the top step, open nodes at VDD/6 (Design failures, section 30).
-     - Rows cap_code0 and cap_code3 at every corner (1.077 pF at most, 2.554 pF least); coverage 2.28 to 2.70 dB.
+     - 0.63 pF units, no fixed trim, a 180 um branch-0 switch narrowing the top step, open nodes at VDD/6 (Design failures, section 30).
+     - Rows cap_code0 and cap_code3 at every corner (1.065 pF at most, 2.565 pF least); coverage 2.26 to 2.69 dB.
    * - DR2
      - A pull-up sized to settle in 100 ns shunts RFIN with about 20 kOhm, and a PMOS pull-up's well diode conducts on large blockers.
      - blocks the NF row with a strong pull-up
      - res_high_po pull-ups, never switched, scaled by branch capacitance (279 and 139 kOhm), from a divider at VDD/6 (DR1, DR19). The plan's 80 kOhm per branch gave 36 kOhm at RFIN, see Design failures, sections 3 and 24.
-     - row rbank_open at every corner (83.2 to 95.4 kOhm); startup with every switch node counted (0.80 us at ss_hot); noise at ss_hot.
+     - row rbank_open at every corner (83.9 to 96.5 kOhm); startup with every switch node counted (0.85 us at ss_hot); noise at ss_hot.
    * - DR3
      - The NF budget left out the unit stage and R_d, so NF reaches 2.7 to 3.5 dB at ss_hot.
      - risks the NF row
@@ -167,7 +167,7 @@ The signed-off core was then run by two further readings with no part in its des
    * - DR19
      - Capacitance at RFIN beyond the 0.15 pF pad, from a board and the pad's ESD, lowers every peak, and coverage reaches 3 dB with 0.18 pF at ss_hot. The reference design's own board added 0.25 pF (A 300-800 MHz tunable LC filter and linearized inverter balun LNA, section VI).
      - a real board misses the coverage row
-     - A TRIM pin switches a trim unit of 0.20 pF (tt) out of the bank through its own 384 um nfet_01v8_lvt switch and driver. The switch is wide because its resistance lies in series with the unit at every code with no board, and the open switch nodes sit below VDD (VDD/6 today), which keeps the off switches out of drain-induced leakage at hot corners; both are needed to hold the open bank's 80 kOhm (Design failures, section 24). A wider bank was tried and broke the locked coverage row with no board.
+     - A TRIM pin switches a trim unit of 0.18 pF (tt) out of the bank through its own 384 um nfet_01v8_lvt switch and driver. The switch is wide because its resistance lies in series with the unit at every code with no board, and the open switch nodes sit below VDD (VDD/6 today), which keeps the off switches out of drain-induced leakage at hot corners; both are needed to hold the open bank's 80 kOhm (Design failures, section 24). A wider bank was tried and broke the locked coverage row with no board.
      - row coverage_board at every corner, 0.2 pF with TRIM low; ``make board`` records coverage from 0 to 0.4 pF at both TRIM levels (datasheet, section 5.1).
    * - DR20
      - Clocked at 4 x 403.5 MHz with 25% duty, the NMOS sampler kept 19.3 dB on its hold capacitor at tt and 3.2 dB at ss_hot, because OUTP and OUTN sit near VDD/2 and about 230 Ohm of output resistance cannot charge 0.5 pF in a 155 ps window.

@@ -2,43 +2,44 @@
 * bank.sp   2-bit binary MIM bank with lvt switches and TRIM
 * ==============================================================================
 * Limits: at least 2.5 pF at 320 MHz and at most 1.1 pF at 480 MHz at RFIN
-* with the pad, at every corner, and 0.2 pF of room for a board. The MIM
-* corners move a unit by about 12% either way, so the range at nominal MIM
-* must run from about 1.02 to 2.82 pF. Equal units of 0.62 pF (17.6 um) give
-* the span, and no fixed trim is needed. Code 1 is the code for 403.5 MHz at
-* every corner, so sw0 is 3.5 times the unit's share of width: its low
-* resistance sets the bank's noise there, and its off capacitance raises
-* codes 0 and 2 alone, which narrows the widest step (code 0 to 1) for
-* coverage. The pull-ups' loss at RFIN is R ((Cu + Cs) / Cu)^2 and their
-* time constant R (Cu + Cs), so at a given settling time larger units load
-* the tank more. Open switch nodes therefore sit at VDD/6, not VDD: the off
-* switches stay out of drain-induced leakage at hot corners and a code step
-* settles in ln 17 time constants in place of ln 100. Each off switch's gate
-* is held by a wide pull-down, because the driver's resistance in series
-* with the switch's Cgd is a loss at RFIN. BAND high (high band) forces
-* code 3, the resonance farthest from the high band, because one antenna
-* may feed both coils.
+* with the pad, at every corner, 0.2 pF of room for a board, and the gain at
+* 403.5 MHz at ss_hot. The MIM corners move a unit by about 12% either way,
+* so the range at tt runs from about 1.02 to 2.85 pF. Equal units of 0.63 pF
+* (17.8 um) give the span with no fixed trim. Code 1 is the code for
+* 403.5 MHz at every corner. sw0 is 4.5 times the unit's share of width: its
+* low resistance sets the bank's noise at code 1, and its off capacitance
+* raises codes 0 and 2 alone, which narrows the widest step (code 0 to 1).
+* The trim unit is cut to 12.4 um and the units raised to match, which takes
+* code 1 up to keep the gain at 403.5 MHz. The pull-ups' loss at RFIN is
+* R ((Cu + Cs) / Cu)^2 and their time constant R (Cu + Cs), so at a given
+* settling time larger units load the tank more. Open switch nodes therefore
+* sit at VDD/6, not VDD: the off switches stay out of drain-induced leakage
+* at hot corners and a code step settles in ln 17 time constants in place of
+* ln 100. Each off switch's gate is held by a wide pull-down, because the
+* driver's resistance in series with the switch's Cgd is a loss at RFIN.
+* BAND high (high band) forces code 3, the resonance farthest from the high
+* band, because one antenna may feed both coils.
 
 .subckt bank RFIN CODE0 CODE1 TRIM BAND VDD VSS
 
 * trim unit, out with TRIM low for board capacitance
-xcut  ST   RFIN sky130_fd_pr__cap_mim_m3_1 w=13.0 l=13.0              $ 0.34 pF, 0.20 pF out at tt with the off switch
+xcut  ST   RFIN sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4              $ 0.31 pF, 0.18 pF out at tt with the off switch
 xswt  ST GT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=384 l=0.15 nf=32
 + ad={0.145*384*33/32} as={0.145*384*33/32} pd={33*12.29} ps={33*12.29}  $ 1.9 Ohm, about 0.7 MOhm of shunt at 403.5 MHz
 xput  PB   ST VSS sky130_fd_pr__res_high_po w=0.35 l=142.3            $ 139 kOhm, 50 ns with the unit
 
 * branch 0, one unit
-xcu0  S0   RFIN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6              $ unit 0.62 pF, bottom plate on RFIN
-xsw0  S0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=14
-+ ad={0.145*140*15/14} as={0.145*140*15/14} pd={15*10.29} ps={15*10.29}  $ 5.1 Ohm on, about 0.07 pF off
-xpu0  PB   S0 VSS sky130_fd_pr__res_high_po w=0.35 l=285.7            $ 279 kOhm, 193 ns with the unit and sw0
+xcu0  S0   RFIN sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8              $ unit 0.63 pF, bottom plate on RFIN
+xsw0  S0 G0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18
++ ad={0.145*180*19/18} as={0.145*180*19/18} pd={19*10.29} ps={19*10.29}  $ 4.0 Ohm on, about 0.085 pF off
+xpu0  PB   S0 VSS sky130_fd_pr__res_high_po w=0.35 l=285.7            $ 279 kOhm, 200 ns with the unit and sw0
 
 * branch 1, two units
-xcu1a S1   RFIN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
-xcu1b S1   RFIN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xcu1a S1   RFIN sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
+xcu1b S1   RFIN sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 xsw1  S1 G1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8
 + ad={0.145*80*9/8} as={0.145*80*9/8} pd={9*10.29} ps={9*10.29}       $ 9 Ohm on, branch Q near 45 at 320 MHz
-xpu1  PB   S1 VSS sky130_fd_pr__res_high_po w=0.35 l=142.3            $ 139 kOhm, 178 ns with the units
+xpu1  PB   S1 VSS sky130_fd_pr__res_high_po w=0.35 l=142.3            $ 139 kOhm, 182 ns with the units
 
 * open-node bias
 xda   VDD  PB VSS sky130_fd_pr__res_high_po w=0.35 l=67.2             $ 63 kOhm, PB at VDD/6, 24 uA

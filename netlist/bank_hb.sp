@@ -7,9 +7,8 @@
 * There is no fixed trim, because the pad, gm_hb's input through Cc, the off
 * branches and the trim unit already set code 0 near 750 MHz at tt, and its
 * broad peak carries 800 MHz. Small units lift code 3 to about 505 MHz, where
-* the tank's gain at tt is lowest. The trim unit is the first band's, and the
-* open switch nodes sit at VDD/4. BAND low (first band) forces code 0, the
-* resonance farthest from the first band.
+* the tank's gain at tt is lowest. The open switch nodes sit at VDD/4. BAND
+* low (first band) forces code 0, the resonance farthest from the first band.
 
 .subckt bank_hb RFIN_HB CODE0 CODE1 TRIM BAND VDD VSS
 

@@ -33,7 +33,7 @@ The blocks and their design values are listed below. Every inverter uses nfet_01
 
 | block   | contents                                                                                                                                           | main values                                                                                                |
 |---------|----------------------------------------------------------------------------------------------------------------------------------------------------|------------------------------------------------------------------------------------------------------------|
-| bank    | a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, a trim unit switched by TRIM, res_high_po pull-ups from a divider at VDD/6, a NOR of each code bit with BAND and an inverter as its gate driver, two inverters for TRIM | unit 0.62 pF with its bottom plate on RFIN, trim unit 0.34 pF, switches 140, 80 and 384 um, driver pull-downs 32 um, pull-ups 279, 139 and 139 kOhm, divider 63 and 12.5 kOhm (24 uA) |
+| bank    | a 1-unit and a 2-unit branch of equal MIM units switched by nfet_01v8_lvt, a trim unit switched by TRIM, res_high_po pull-ups from a divider at VDD/6, a NOR of each code bit with BAND and an inverter as its gate driver, two inverters for TRIM | unit 0.63 pF with its bottom plate on RFIN, trim unit 0.31 pF, switches 180, 80 and 384 um, driver pull-downs 32 um, pull-ups 279, 139 and 139 kOhm, divider 63 and 12.5 kOhm (24 uA) |
 | lna_in  | Cc as four MIM units, Rb switched to X1, 2g1 with an N footer, into g1, and the band select                                                         | Cc 4.0 pF, Rb 48 kOhm, g1 7.7 mS, R_f 277 Ohm, footer 192 um                                               |
 | bank_hb | the bank's structure with NAND gates of the code bits and BAND, and the divider at VDD/4                                                             | unit 0.44 pF, switches 80, 160 and 384 um, pull-ups 232, 116 and 139 kOhm, divider 56 and 19 kOhm (24 uA)   |
 | gm_hb   | Cc as six MIM units, Rb switched to X1, a transconductor near 2.5 g1 with an N footer, and the band select                                          | Cc 6.0 pF, Rb 48 kOhm, transconductor 44 and 88 um, footer 384 um                                          |
@@ -41,7 +41,7 @@ The blocks and their design values are listed below. Every inverter uses nfet_01
 | lna_out | two matched halves, 2g3 into g3 each                                                                                                               | g3 4.3 mS, R_f 497 Ohm                                                                                     |
 | sampler | downconverter input, an nfet_01v8_lvt track switch into 0.5 pF MIM, drawn as a cell of its own | switch 60 um, hold 0.5 pF |
 
-Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The bank's units, its switches and its bias, the pull-ups and C_bal were set on the extracted core (Design failures, sections 15, 16, 24 and 30). The bank must reach 2.5 pF at 320 MHz and leave at most 1.1 pF at 480 MHz at every corner, and the MIM corners move a unit by about 12% either way, so its range at tt runs from about 1.02 to 2.82 pF. The branch-0 switch is 3.5 times the unit's share of width, because code 1 is the code for 403.5 MHz at every corner and its resistance sets the bank's noise there, and because its off capacitance raises codes 0 and 2 alone, which narrows the widest step. The off switches' gates are held by 32 um pull-downs, because the driver's resistance in series with a switch's Cgd is a loss at RFIN. The trim unit's switch is wide because its resistance, on with no board, lies in series with the unit at every code. The open switch nodes of the first band's bank sit at VDD/6, which keeps the off switches out of drain-induced leakage at the hot corners and lets the pull-ups settle a code step in ln 17 time constants (Design failures, sections 24 and 30). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
+Each R_f is 2/(g - gds) of its own load inverter, taken from an .op of the whole front end at tt on the schematic, so that O mirrors X with the load's own output conductance included. Among the measured points of the g*R sweep with every R_f scaled together, the highest IIP3 lies at g*R = {{sweep_peak_gr}} (section 4.7, tt, schematic), so a further trim of R_f by about {{rf_trim_open}}% is open. The bank's units, its switches and its bias, the pull-ups and C_bal were set on the extracted core (Design failures, sections 15, 16, 24 and 30). The bank must reach 2.5 pF at 320 MHz and leave at most 1.1 pF at 480 MHz at every corner, and the MIM corners move a unit by about 12% either way, so its range at tt runs from about 1.02 to 2.85 pF. The branch-0 switch is 4.5 times the unit's share of width, because code 1 is the code for 403.5 MHz at every corner and its resistance sets the bank's noise there, and because its off capacitance raises codes 0 and 2 alone, which narrows the widest step. The trim unit is cut and the units raised to match, which lifts code 1 and holds the gain at 403.5 MHz at ss_hot. The off switches' gates are held by 32 um pull-downs, because the driver's resistance in series with a switch's Cgd is a loss at RFIN. The trim unit's switch is wide because its resistance, on with no board, lies in series with the unit at every code. The open switch nodes of the first band's bank sit at VDD/6, which keeps the off switches out of drain-induced leakage at the hot corners and lets the pull-ups settle a code step in ln 17 time constants (Design failures, sections 24 and 30). The transmission gate beside R_d carries about half of its conductance, so that the direct path's delay follows g2 over the corners that cross the locked ones (Design failures, section 19).
 
 Each band's transconductor is switched by an nfet_01v8 footer in its N source, where the switch sees the whole supply as overdrive. When the band is not selected, the footer opens and the gate is pulled to VDD through Rb, so that the P device is off, Cc floats and the N device's open source hangs only the footer's drain on X1. A switch between the drains and X1 would sit at mid-rail with about 0.1 V of overdrive at ss_hot (Design failures, section 26). Rb joins X1 through a transmission gate, because an N switch alone near mid-rail slowed the self-bias loop (Design failures, section 27). Each code bit reaches the first band's bank through a NOR with BAND and the high band's through a NAND, so that the first band's bank sits at code 3 in the high band and the high band's at code 0 in the first band. In the high band a sixth more of the gate beside R_d is switched in, which centres the balance at 800 MHz (Design failures, section 28).
 
@@ -165,7 +165,7 @@ The real-number model takes BAND as an input, with per-code parameters of the hi
 
 The share of the gate beside R_d that BAND switches in centres the balance at 800 MHz without mismatch, but the 30 seeds of phase_hb spread the error at ss_cold and ss_hot_low beyond the limit, and their centres lie too far apart for any one share to bring both within it (Design failures, section 29). phase_hb therefore stands in signoff/pending (section 9).
 
-Every row of the first band is taken with BAND low and the high-band path present and off. The first band's worst figures over the five corners of this run are listed below against the same figures before the high band was added (worst over the five corners, extracted, signoff run of revision 8659f2a).
+Every row of the first band is taken with BAND low and the high-band path present and off. The first band's worst figures over the five corners of this run are listed below against the same figures before the high band was added (worst over the five corners, extracted, signoff run of revision 8659f2a). This run's bank was also widened to hold its limits at the MIM corners, which alone takes the code step and start-up from 0.74 and 0.68 us to 0.91 and 0.85 us, the lowest peak gain from 22.61 to 22.42 dB and NF from 3.38 to 3.28 dB at ss_hot (Design failures, section 30).
 
 | row       | before the high band | with the high band             |
 |-----------|----------------------|--------------------------------|
@@ -187,7 +187,7 @@ Capacitance at RFIN beyond the 0.15 pF pad, from the board and the pad's ESD, lo
 
 {{board_table}}
 
-With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner for {{board_range_high}} pF beyond the pad with TRIM high and for {{board_range_low}} pF with TRIM low. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.91 dB at tt and 3.08 dB at ss_hot, against 1.89 and 3.14 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on this revision and not part of the sign-off).
+With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner for {{board_range_high}} pF beyond the pad with TRIM high and for {{board_range_low}} pF with TRIM low. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on this revision and not part of the sign-off).
 
 ### 5.2 Driving the sampler
 

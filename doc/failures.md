@@ -238,4 +238,6 @@ The bank was sized at nominal MIM, 1.063 pF at code 0 and 480 MHz and 2.521 pF a
 
 The pull-ups' loss at RFIN is R ((Cu + Cs) / Cu)^2 and their time constant R (Cu + Cs), with Cs the switch node's own capacitance, so at a given settling time larger units load the tank more. That, not the capacitance, bound the third attempt.
 
-Fix: the third attempt, drawn, with sw0 at 140 um to centre code 0 and code 3 between their limits after the new drawing added about 0.017 pF at RFIN. The fixed trim is gone. Over the five corners code 0 reads 0.975 to 1.077 pF and code 3 2.554 to 3.113 pF, coverage 2.28 to 2.70 dB, coverage_board 2.10 to 2.78 dB, the lowest peak gain 22.43 dB at ss_hot (was 22.61 dB), NF 3.39 dB at ss_hot (was 3.38 dB), the open bank 83.2 kOhm at ss_hot_low (was 81.3 kOhm), the code step 0.87 us and start-up 0.80 us at ss_hot (were 0.74 and 0.68 us), all extracted except the open bank (bank schematic), from `signoff sim` of those benches at the five corners on the drawn bank, before and after. The coverage margin fell from 0.88 to 0.30 dB, the trade named in Design review, DR1.
+The third attempt, drawn with sw0 at 140 um, met both limits at every corner, but its first sign-off run (CI of revision e9fa7e7) missed the locked function row at ss_hot, 21.94 dB against 22 dB (func bench, extracted). The gain at 403.5 MHz on code 1 had 0.16 dB of margin there, and code 1's peak had fallen from 378 to 374 MHz. A wider sw0 alone left it at 21.97 dB, because it raises codes 0 and 2 and not code 1. A narrower sw1 lowers codes 0 and 1 together and lifted it to 22.06 to 22.20 dB, but its resistance took the lowest peak gain, code 3 at ss_hot, to 22.09 to 22.30 dB.
+
+Fix: the trim unit cut from 13.0 to 12.4 um and the units raised from 17.6 to 17.8 um, so that codes 0 and 3 stay and code 1 moves up, with sw0 at 180 um to hold code 0. The fixed trim is gone. Over the five corners code 0 reads 0.969 to 1.065 pF and code 3 2.565 to 3.127 pF, coverage 2.26 to 2.69 dB, coverage_board 2.02 to 2.69 dB, the lowest peak gain 22.42 dB at ss_hot (was 22.61 dB), function 22.17 dB at ss_hot (was 22.16 dB), NF 3.28 dB at ss_hot (was 3.38 dB), the open bank 83.9 kOhm at ss_hot_low (was 81.3 kOhm), the code step 0.91 us and start-up 0.85 us at ss_hot (were 0.74 and 0.68 us), all extracted except the open bank (bank schematic), from `signoff sim` of those benches at the five corners on the drawn bank, before and after. TRIM low now takes out 0.18 pF at tt against 0.20 pF. The coverage margin fell from 0.88 to 0.31 dB, the trade named in Design review, DR1.
