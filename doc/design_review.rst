@@ -182,8 +182,8 @@ The signed-off core was then run by two further readings with no part in its des
    * - DR22
      - A 433 MHz blocker at -24 dBm put 2.13 V across an open bank switch at ff_cold, because the open switch nodes sat at VDD.
      - overstress under a blocker, undocumented
-     - The open switch nodes now sit at VDD/6 (DR1, DR19), so a blocker no longer lifts an open drain above the supply; the largest voltage on a bank device is the closed switch's gate to drain, within a few mV of the supply up to -10 dBm. The datasheet states the largest input as the 1 dB desensitisation level.
-     - ``make blocker`` at tt and ff_cold (datasheet, section 5.4).
+     - The open switch nodes sit below VDD (VDD/4 when recorded, VDD/6 today; DR1, DR19), so a blocker no longer lifts an open drain above the supply; in the record the largest voltage on a bank device is the closed switch's gate to drain, within a few mV of the supply up to -10 dBm. The datasheet states the largest input as the 1 dB desensitisation level.
+     - ``make blocker`` at tt and ff_cold, on an earlier core at VDD/4 and not remade (datasheet, section 5.4).
    * - DR23
      - signoff printed every row of the front end "met on the schematic", because the sampler load had no layout.
      - the sign-off's own label contradicts the specification's extracted rows

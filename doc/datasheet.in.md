@@ -207,11 +207,11 @@ The LNA must therefore take its own low-noise supply domain. No decoupling is dr
 
 ### 5.4 Blockers and the largest input
 
-A 433 MHz blocker was run against a -60 dBm 403.5 MHz tone, both from the 50 Ohm source, at the code selected for 403.5 MHz, in steps of 2 dB from -40 to -10 dBm. The blocker level that desensitises the tone by 1 dB, and the largest voltage between two terminals of any device of the bank at the highest level, are listed below (`make blocker`, extracted).
+A 433 MHz blocker was run against a -60 dBm 403.5 MHz tone, both from the 50 Ohm source, at the code selected for 403.5 MHz, in steps of 2 dB from -40 to -10 dBm. The blocker level that desensitises the tone by 1 dB, and the largest voltage between two terminals of any device of the bank at the highest level, are listed below (`make blocker`, extracted). The record was taken on an earlier core, before the high band, with units of 0.50 pF and the open switch nodes at VDD/4. It was not remade on today's core, whose blocker bench takes about 5 minutes a level at one corner and does not finish within the sign-off's 30-minute time-out.
 
 {{blocker_table}}
 
-The largest input that the IP accepts is {{largest_input}} dBm at 433 MHz, its 1 dB desensitisation level. The open switch nodes sit at VDD/6, so a blocker no longer lifts an open switch's drain above the supply, and the largest voltage on any device of the bank stays within {{blocker_margin}} mV of the supply up to -10 dBm. It is the closed switch's gate to drain. At ff_cold the supply itself is 1.98 V, so that pair reads above 1.98 V at every level.
+The largest input that the IP accepts is {{largest_input}} dBm at 433 MHz, its 1 dB desensitisation level in that record. With the open switch nodes at VDD/4, a blocker no longer lifted an open switch's drain above the supply, and the largest voltage on any device of the bank stayed within {{blocker_margin}} mV of the supply up to -10 dBm. It was the closed switch's gate to drain. At VDD/6 an open drain sits about 0.1 V lower, so its positive swing stays further from the supply, and its negative swing reaches the off switch's threshold about 0.1 V sooner. Neither was simulated. At ff_cold the supply itself is 1.98 V, so that pair reads above 1.98 V at every level.
 
 ## 6 Port to SKY130
 

@@ -14,70 +14,70 @@ The input P1dB is a model figure. The 400 MHz tone alone is swept on the model f
 
 ## 2 Corner tt
 
-The figures of this section come from `make model CORNER=tt` of 2026-12-20 16:28 UTC. The transistor points are simulated on the extracted core, and the model's a3 = -0.89199 /V^2 and a5 = -121.87 /V^4 were fitted at code 1.
+The figures of this section come from `make model CORNER=tt` of 2026-12-21 10:41 UTC. The transistor points are simulated on the extracted core, and the model's a3 = -1.0864 /V^2 and a5 = -73.467 /V^4 were fitted at code 1.
 
 The recorded product at 390 MHz and the tone at 400 MHz are compared with the model below. Powers are in dBm, differences in dB, and IIP3 is P_in + (P_fund - P_IM3)/2 at each point.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -12.31          | -12.32      | -91.27         | -89.36     | +1.91                  | -5.52           | -6.48       |
-| -40.0 | -7.32           | -7.33       | -75.85         | -72.71     | +3.14                  | -5.73           | -7.31       |
-| -35.0 | -2.32           | -2.38       | -55.55         | -53.92     | +1.63                  | -8.38           | -9.23       |
+| -45.0 | -13.04          | -13.03      | -90.62         | -88.67     | +1.95                  | -6.21           | -7.18       |
+| -40.0 | -8.04           | -8.04       | -75.08         | -72.77     | +2.31                  | -6.48           | -7.64       |
+| -35.0 | -3.06           | -3.08       | -57.26         | -55.41     | +1.85                  | -7.90           | -8.84       |
 
 The product at 420 MHz and the tone at 410 MHz are compared in the same way below.
 
 | P_in  | fund, extracted | fund, model | IM3, extracted | IM3, model | IM3, model - extracted | IIP3, extracted | IIP3, model |
 |-------|-----------------|-------------|----------------|------------|------------------------|-----------------|-------------|
-| -45.0 | -12.60          | -12.60      | -89.11         | -89.75     | -0.64                  | -6.75           | -6.42       |
-| -40.0 | -7.61           | -7.61       | -73.09         | -73.09     | +0.00                  | -7.26           | -7.26       |
-| -35.0 | -2.61           | -2.65       | -54.24         | -54.28     | -0.04                  | -9.18           | -9.18       |
+| -45.0 | -13.44          | -13.43      | -89.18         | -89.23     | -0.06                  | -7.13           | -7.10       |
+| -40.0 | -8.45           | -8.44       | -73.33         | -73.32     | +0.01                  | -7.56           | -7.56       |
+| -35.0 | -3.46           | -3.48       | -55.92         | -55.94     | -0.02                  | -8.77           | -8.77       |
 
 The IM3 slopes of the extracted core between its points are listed below. A single-point IIP3 of the transistors is an intercept only at points joined by a slope marked yes.
 
 | product | P_in (dBm) | slope (dB/dB) | 3 within 0.3 |
 |---------|------------|---------------|--------------|
-| 390 MHz | -45 to -40 | 3.08          | yes          |
-| 390 MHz | -40 to -35 | 4.06          | no           |
-| 420 MHz | -45 to -40 | 3.20          | yes          |
-| 420 MHz | -40 to -35 | 3.77          | no           |
+| 390 MHz | -45 to -40 | 3.11          | yes          |
+| 390 MHz | -40 to -35 | 3.57          | no           |
+| 420 MHz | -45 to -40 | 3.17          | yes          |
+| 420 MHz | -40 to -35 | 3.48          | no           |
 
 The model's intercept at 390 MHz and its compression point are listed below. Both are model figures.
 
 | figure                    | value      | read from                               |
 |---------------------------|------------|-----------------------------------------|
-| IIP3 from the slope-3 run | -6.40 dBm  | -50 to -43 dBm, 8 points                |
-| input P1dB, single tone   | -22.59 dBm | extrapolated from the fitted polynomial |
+| IIP3 from the slope-3 run | -7.24 dBm  | -50 to -40 dBm, 11 points               |
+| input P1dB, single tone   | -21.87 dBm | extrapolated from the fitted polynomial |
 
 The model points at 390 MHz are listed below with the IM3 slope to the next point. The points marked yes form the run that the intercept is read from, so the slope listed at its last point is the one that leads out of it.
 
 | P_in (dBm) | fund, model (dBm) | IM3, model (dBm) | slope to next (dB/dB) | in run |
 |------------|-------------------|------------------|-----------------------|--------|
-| -50.0      | -17.32            | -104.95          | 3.07                  | yes    |
-| -49.0      | -16.32            | -101.88          | 3.09                  | yes    |
-| -48.0      | -15.32            | -98.79           | 3.11                  | yes    |
-| -47.0      | -14.32            | -95.67           | 3.14                  | yes    |
-| -46.0      | -13.32            | -92.53           | 3.17                  | yes    |
-| -45.0      | -12.32            | -89.36           | 3.22                  | yes    |
-| -44.0      | -11.33            | -86.14           | 3.26                  | yes    |
-| -43.0      | -10.33            | -82.88           | 3.32                  | yes    |
-| -42.0      | -9.33             | -79.56           | 3.39                  |        |
-| -41.0      | -8.33             | -76.17           | 3.46                  |        |
-| -40.0      | -7.33             | -72.71           | 3.55                  |        |
-| -39.0      | -6.34             | -69.16           | 3.65                  |        |
-| -38.0      | -5.34             | -65.51           | 3.75                  |        |
-| -37.0      | -4.35             | -61.76           | 3.86                  |        |
-| -36.0      | -3.36             | -57.90           | 3.98                  |        |
-| -35.0      | -2.38             | -53.92           | 4.09                  |        |
-| -34.0      | -1.40             | -49.84           | 4.20                  |        |
-| -33.0      | -0.43             | -45.63           | 4.31                  |        |
-| -32.0      | 0.52              | -41.32           | 4.41                  |        |
-| -31.0      | 1.45              | -36.91           | 4.50                  |        |
-| -30.0      | 2.33              | -32.41           | 4.58                  |        |
-| -29.0      | 3.16              | -27.83           | 4.65                  |        |
-| -28.0      | 3.90              | -23.18           | 4.71                  |        |
-| -27.0      | 4.46              | -18.46           | 4.77                  |        |
-| -26.0      | 4.75              | -13.70           | 4.81                  |        |
-| -25.0      | 4.50              | -8.88            |                       |        |
+| -50.0      | -18.03            | -103.98          | 3.04                  | yes    |
+| -49.0      | -17.03            | -100.94          | 3.05                  | yes    |
+| -48.0      | -16.03            | -97.89           | 3.06                  | yes    |
+| -47.0      | -15.03            | -94.83           | 3.07                  | yes    |
+| -46.0      | -14.03            | -91.76           | 3.09                  | yes    |
+| -45.0      | -13.03            | -88.67           | 3.11                  | yes    |
+| -44.0      | -12.03            | -85.56           | 3.14                  | yes    |
+| -43.0      | -11.04            | -82.42           | 3.17                  | yes    |
+| -42.0      | -10.04            | -79.24           | 3.21                  | yes    |
+| -41.0      | -9.04             | -76.03           | 3.26                  | yes    |
+| -40.0      | -8.04             | -72.77           | 3.32                  | yes    |
+| -39.0      | -7.05             | -69.45           | 3.39                  |        |
+| -38.0      | -6.05             | -66.06           | 3.46                  |        |
+| -37.0      | -5.06             | -62.60           | 3.55                  |        |
+| -36.0      | -4.07             | -59.05           | 3.65                  |        |
+| -35.0      | -3.08             | -55.41           | 3.75                  |        |
+| -34.0      | -2.10             | -51.66           | 3.86                  |        |
+| -33.0      | -1.13             | -47.80           | 3.97                  |        |
+| -32.0      | -0.17             | -43.83           | 4.09                  |        |
+| -31.0      | 0.78              | -39.74           | 4.20                  |        |
+| -30.0      | 1.70              | -35.54           | 4.31                  |        |
+| -29.0      | 2.58              | -31.23           | 4.41                  |        |
+| -28.0      | 3.39              | -26.82           | 4.50                  |        |
+| -27.0      | 4.11              | -22.32           | 4.58                  |        |
+| -26.0      | 4.66              | -17.74           | 4.65                  |        |
+| -25.0      | 4.92              | -13.09           |                       |        |
 
 ## 3 Corner ss_cold
 
