@@ -20,27 +20,27 @@ The circuit is hand-written SPICE in netlist/, one block a file, and the core is
 
 ## Results at tt
 
-The figures below come from `signoff run signoff/krabalunfront.toml` of 2026-12-20 23:56 UTC (the run of revision c3922bb in a fresh clone by .ci/run), the run from which the datasheet is generated. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design. The first band's rows are listed below, each taken with BAND low and the high-band path present and off.
+The figures below come from `signoff run signoff/krabalunfront.toml` of 2026-12-21 11:49 UTC (the run of revision 3faa957 in a fresh clone by .ci/run), the run from which the datasheet is generated. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design. The first band's rows are listed below, each taken with BAND low and the high-band path present and off.
 
 | figure | limit | tt | view |
 |---|---|---|---|
-| peak gain per code, EMF to differential output | at least 22 dB | 24.8 to 26.6 dB | extracted |
-| coverage of 320 to 480 MHz, distance below nearest peak | at most 3 dB | 2.02 dB | extracted |
-| the same with 0.2 pF of board at RFIN and TRIM low (coverage_board) | at most 3 dB | 2.03 dB | extracted |
-| the same with one antenna feeding both coils (coverage_shared) | at most 3 dB | 1.72 dB | extracted |
-| NF at 403.5 MHz, code 1 | at most 3.5 dB (stretch 2 dB) | 1.96 dB | extracted |
-| IIP3, tones at 400 and 410 MHz of -40 dBm | at least -26 dBm | -7.5 dBm | extracted |
-| H3 rejection per code | at least 26 dB | 33.4 to 40.2 dB | extracted |
-| balun phase error at 480 MHz, 30 mismatch seeds | at most 5 deg | 0.67 deg | extracted |
+| peak gain per code, EMF to differential output | at least 22 dB | 24.5 to 26.6 dB | extracted |
+| coverage of 320 to 480 MHz, distance below nearest peak | at most 3 dB | 2.56 dB | extracted |
+| the same with 0.2 pF of board at RFIN and TRIM low (coverage_board) | at most 3 dB | 2.45 dB | extracted |
+| the same with one antenna feeding both coils (coverage_shared) | at most 3 dB | 2.19 dB | extracted |
+| NF at 403.5 MHz, code 1 | at most 3.5 dB (stretch 2 dB) | 1.89 dB | extracted |
+| IIP3, tones at 400 and 410 MHz of -40 dBm | at least -26 dBm | -7.6 dBm | extracted |
+| H3 rejection per code | at least 26 dB | 32.6 to 40.5 dB | extracted |
+| balun phase error at 480 MHz, 30 mismatch seeds | at most 5 deg | 0.44 deg | extracted |
 | supply current | at most 8 mA | 7.30 mA | extracted |
 | transient gain of a -60 dBm tone (function_tt) | at least 22 dB | 25.8 dB | extracted |
-| start-up settling | at most 1 us | 0.53 us | extracted |
-| settling after a code step (codestep) | at most 1 us | 0.59 us | extracted |
+| start-up settling | at most 1 us | 0.66 us | extracted |
+| settling after a code step (codestep) | at most 1 us | 0.75 us | extracted |
 | peaking of the active stages, 10 MHz to 3 GHz | at most 1 dB | 0.09 dB | schematic |
 | least loop phase margin (loops) | at least 45 deg | 85.9 deg | schematic |
-| IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 3.83 dB, missed | schematic |
+| IIP3 at g*R = 1 over g*R = 0.5 (sweep_r) | at least 5 dB (stretch) | 3.80 dB, missed | schematic |
 | model peak gain against the transistors | at most 1 dB | 0.04 dB | model against extracted |
-| model's own peak gain per code (model_gain) | at least 22 dB | 24.8 to 26.6 dB | model |
+| model's own peak gain per code (model_gain) | at least 22 dB | 24.5 to 26.6 dB | model |
 
 The high band's rows, from the same run with BAND high, are listed below.
 
@@ -49,19 +49,19 @@ The high band's rows, from the same run with BAND high, are listed below.
 | peak gain per code (gain_peak_hb_tt) | at least 22 dB | 22.0 to 22.4 dB | extracted |
 | coverage of 500 to 800 MHz (coverage_hb) | at most 3 dB | 0.59 dB | extracted |
 | the same with 0.2 pF of board at RFIN_HB and TRIM low (coverage_hb_board) | at most 3 dB | 0.59 dB | extracted |
-| the same with one antenna feeding both coils (coverage_hb_shared) | at most 3 dB | 0.91 dB | extracted |
+| the same with one antenna feeding both coils (coverage_hb_shared) | at most 3 dB | 0.90 dB | extracted |
 | NF at 650 MHz, code 1 (nf_hb_tt) | at most 3.5 dB | 2.22 dB | extracted |
 | IIP3, tones at 650 and 660 MHz of -40 dBm (iip3_hb) | at least -26 dBm | -8.3 dBm | extracted |
 | H3 rejection per code (h3_rejection_hb) | at least 26 dB | 32.5 to 38.7 dB | extracted |
-| balun phase error at 800 MHz, 30 mismatch seeds (phase_hb) | at most 5 deg | 0.98 deg | extracted |
+| balun phase error at 800 MHz, 30 mismatch seeds (phase_hb) | at most 5 deg | 1.02 deg | extracted |
 | supply current (idd_hb) | at most 8 mA | 7.71 mA | extracted |
 | transient gain of a -60 dBm 650 MHz tone (function_hb) | at least 18 dB | 22.3 dB | extracted |
 | start-up settling, selected path (startup_hb) | at most 1 us | 0.54 us | extracted |
-| settling after BAND steps 0 to 1 and 1 to 0 (bandstep) | at most 1 us | 0.58 us | extracted |
+| settling after BAND steps 0 to 1 and 1 to 0 (bandstep) | at most 1 us | 0.59 us | extracted |
 | peaking of the active stages from RFIN_HB, 10 MHz to 3 GHz (stability_hb) | at most 1 dB | 0.08 dB | schematic |
 | model peak gain against the transistors (model_hb) | at most 1 dB | 0.05 dB | model against extracted |
 
-The same run covers ss_hot, ss_cold and ff_cold, and ss_hot_low (ss, 1.62 V, 85 C, low R and C), a corner that crosses the locked ones and where the phase row phase_crossed is held as well. Every binding row of the first band is met there with the core extracted. Its lowest peak gain is 22.6 dB and its highest NF 3.38 dB, both at ss_hot, against 23.5 dB and 3.14 dB before the high band was added (section 4.10 of the datasheet). The high band holds 18 dB of gain and 5 dB of NF at every corner, and its lowest peak gain is 18.4 dB and its highest NF 3.85 dB, both at ss_hot. phase_hb is missed: its worst seed reads 6.05 deg at ss_cold and 6.31 deg at ss_hot_low, against 5 deg. The stretch row iip3_cancellation misses its goal (Design failures, section 20). The worst corner figures are in section 4 of the krabalunfront datasheet (doc/datasheet.md), and section 5 gives the board range of TRIM, the interface to the sampler, the supply rejection and the largest input, each from its own record of the first band made before the high band was added. `make crossed` and `make phase-grid` record further corners in doc/crossed.md and doc/records/phase_grid.csv; both were made on the core before the TRIM branch, the drawn sampler and the high band, and were not run again. The supply current follows the process, because every stage is a self-biased inverter. It is listed below for every corner in each band (startup and startup_hb benches, extracted), although the specification bounds it at tt only.
+The same run covers ss_hot, ss_cold and ff_cold, and ss_hot_low (ss, 1.62 V, 85 C, low R and C), a corner that crosses the locked ones and where the phase row phase_crossed is held as well. Every binding row of the first band is met there with the core extracted. Its lowest peak gain is 22.4 dB and its highest NF 3.28 dB, both at ss_hot, against 23.5 dB and 3.14 dB before the high band was added and the bank was widened to hold 1.1 and 2.5 pF at every corner (section 4.10 of the datasheet). The high band holds 18 dB of gain and 5 dB of NF at every corner, and its lowest peak gain is 18.4 dB and its highest NF 3.85 dB, both at ss_hot. phase_hb is missed: its worst seed reads 6.50 deg at ss_hot_low, against 5 deg. The stretch row iip3_cancellation misses its goal (Design failures, section 20). The worst corner figures are in section 4 of the krabalunfront datasheet (doc/datasheet.md), and section 5 gives the board range of TRIM, from its record made on this bank, and the interface to the sampler, the supply rejection and the largest input, each from its own record of the first band made before the high band was added. `make crossed` and `make phase-grid` record further corners in doc/crossed.md and doc/records/phase_grid.csv; both were made on the core before the TRIM branch, the drawn sampler and the high band, and were not run again. The supply current follows the process, because every stage is a self-biased inverter. It is listed below for every corner in each band (startup and startup_hb benches, extracted), although the specification bounds it at tt only.
 
 | corner | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|

@@ -306,7 +306,7 @@ At the crossed corners of section 4.9, which CI does not run, the rows below are
 
 The crossed-corner and phase-grid records of section 4.9 were made on the core before the TRIM branch, the drawn sampler and the high band, and were not run again on today's core.
 
-The records of sections 4.7, 4.8 and 5 (linearity, model, g*R sweep, board, sampler, supply and blocker) were made on the core before the high band was added, with the high-band path absent, and were not run again on today's core. The high band has no such records of its own, so its board range, its drive of the samplers, its supply rejection and its largest input are not given.
+The board record of section 5.1 and the tt rows of the linearity and model records (sections 4.7 and 4.8) were made on today's core. Their ss_cold rows, the g*R sweep and the sampler, supply and blocker records were made on the core before the high band was added and the bank was widened, with the high-band path absent, and were not run again on today's core. The high band has no such records of its own, so its board range, its drive of the samplers, its supply rejection and its largest input are not given.
 
 The records below are not built yet, so the paragraphs that draw on them are left out.
 
