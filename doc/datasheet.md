@@ -299,7 +299,7 @@ The real-number model takes BAND as an input, with per-code parameters of the hi
 
 The share of the gate beside R_d that BAND switches in centres the balance at 800 MHz without mismatch, but the 30 seeds of phase_hb spread the error at ss_cold and ss_hot_low beyond the limit, and their centres lie too far apart for any one share to bring both within it (Design failures, section 29). phase_hb therefore stands in signoff/pending (section 9).
 
-Every row of the first band is taken with BAND low and the high-band path present and off. The first band's worst figures over the five corners of this run are listed below against the same figures before the high band was added (worst over the five corners, extracted, signoff run of revision 8659f2a). This run's bank was also widened to hold its limits at the MIM corners, which alone takes the code step and start-up from 0.74 and 0.68 us to 0.91 and 0.85 us, the lowest peak gain from 22.61 to 22.42 dB and NF from 3.38 to 3.28 dB at ss_hot (Design failures, section 30).
+Every row of the first band is taken with BAND low and the high-band path present and off. The first band's worst figures over the five corners of this run are listed below against the same figures before the high band was added (worst over the five corners, extracted, signoff run of revision 8659f2a). This run's bank was also widened to hold its limits at the MIM corners, which alone takes (extracted, this run against the run of the same benches on the narrower bank) the code step and start-up from 0.74 and 0.68 us to 0.91 and 0.85 us, the lowest peak gain from 22.61 to 22.42 dB and NF from 3.38 to 3.28 dB at ss_hot (Design failures, section 30).
 
 | row       | before the high band | with the high band |
 |-----------|----------------------|--------------------|
