@@ -78,7 +78,7 @@ The sampler, an nfet_01v8_lvt track switch with 0.5 pF of cap_mim_m3_1, is drawn
 
 ## Use
 
-BAND low selects the first band, whose coil drives RFIN, and BAND high the high band, whose coil drives RFIN_HB. CODE0 and CODE1 tune the selected band's bank in four steps, and TRIM is set once for a board, high with no capacitance beyond the pad. BAND may be changed during reception, and the selected band's output settles within the bandstep row's 1 us. The pin table and the tuning range of each band are in sections 2 and 4 of the datasheet.
+BAND low selects the first band, whose coil drives RFIN, and BAND high the high band, whose coil drives RFIN_HB. CODE0 and CODE1 tune the selected band's bank in four steps, and TRIM is set once for a board, high for 0 to 0.2 pF beyond the pad and low for 0.15 to 0.4 pF (section 5.1 of the datasheet). BAND may be changed during reception, and the selected band's output settles within the bandstep row's 1 us. The pin table and the tuning range of each band are in sections 2 and 4 of the datasheet.
 
 The two everyday commands are listed below.
 

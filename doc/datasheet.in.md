@@ -21,7 +21,7 @@ The pins of the top cell krabalunfront are listed below.
 | RFIN         | in        | first-band tank node, from the off-chip 100 nH coil                              |
 | RFIN_HB      | in        | high-band tank node, from the off-chip 36 nH coil                                |
 | CODE0, CODE1 | in        | tank code of the selected band, CMOS levels, CODE0 switches one unit and CODE1 two |
-| TRIM         | in        | trim unit of both banks, CMOS level, high with no board capacitance at the RF pins and low with a board (section 5.1) |
+| TRIM         | in        | trim unit of both banks, CMOS level, high for {{board_range_high}} pF beyond the pad and low for {{board_range_low}} pF (section 5.1) |
 | BAND         | in        | band select, CMOS level, low for 320 to 480 MHz at RFIN and high for 500 to 800 MHz at RFIN_HB |
 | OUTP, OUTN   | out       | differential output, self-biased at the inverters' trip point, into the samplers |
 | VDD          | supply    | {{vdd_range}} V                                                                  |
@@ -183,11 +183,11 @@ When the supply comes up or BAND changes, the gate of the path that is off is pu
 
 ### 5.1 Board and ESD capacitance at RFIN
 
-Capacitance at RFIN beyond the 0.15 pF pad, from the board and the pad's ESD, lowers every peak. TRIM low switches a trim unit out of the bank, {{trim_out_tt}} pF at tt and {{trim_out_range}} pF over the corners (cap bench, extracted). TRIM is static and is set once for a board, high with no capacitance beyond the pad and low with a board. The worst coverage of 320 to 480 MHz over the corners of the sign-off is listed below against the capacitance beyond the pad, with the corner where it is worst (`make board`, ac bench, extracted).
+Capacitance at RFIN beyond the 0.15 pF pad, from the board and the pad's ESD, lowers every peak. TRIM low switches a trim unit out of the bank, {{trim_out_tt}} pF at tt and {{trim_out_range}} pF over the corners (cap bench, extracted). TRIM is static and is set once for a board, high for {{board_range_high}} pF beyond the pad and low for {{board_range_low}} pF. The worst coverage of 320 to 480 MHz over the corners of the sign-off is listed below against the capacitance beyond the pad, with the corner where it is worst (`make board`, ac bench, extracted).
 
 {{board_table}}
 
-With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner for {{board_range_high}} pF beyond the pad with TRIM high and for {{board_range_low}} pF with TRIM low. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on this revision and not part of the sign-off).
+With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner over each of those ranges. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on this revision and not part of the sign-off).
 
 ### 5.2 Driving the sampler
 
