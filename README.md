@@ -20,7 +20,7 @@ The circuit is hand-written SPICE in netlist/, one block a file, and the core is
 
 ## Results at tt
 
-The figures below come from `signoff run signoff/krabalunfront.toml` of 2026-12-21 11:49 UTC (the run of revision 3faa957 in a fresh clone by .ci/run), the run from which the datasheet is generated. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design. The first band's rows are listed below, each taken with BAND low and the high-band path present and off.
+The figures below come from `signoff run signoff/krabalunfront.toml` of 2026-12-21 14:18 UTC (the run of revision 5152871 in a fresh clone by .ci/run), the run from which the datasheet is generated. Every bench on the parent simulates the drawn core extracted flat from its GDS (capacitance only, inter-leaf wiring included), loaded by the samplers extracted from theirs, with TRIM high and no board capacitance. The stability, loops and g*R sweep benches drive the leaf schematics by design. The first band's rows are listed below, each taken with BAND low and the high-band path present and off.
 
 | figure | limit | tt | view |
 |---|---|---|---|
