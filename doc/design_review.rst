@@ -226,6 +226,6 @@ The plan for the high band was reviewed by one further reading with no part in i
      - The first band's phase balance, tuned for 480 MHz, at 800 MHz. 30 seeds read 6.40 degrees at ss_hot_low (4.14 degrees without mismatch), 3.84 degrees at ss_hot and 0.58 degrees at tt, because the spread over the corners grows with frequency.
      - blocks phase_hb
      - BAND high switches in a sixth more of the transmission gate beside R_d (2 and 4 um), which quickens XP to centre the balance at 800 MHz (-2.1 to +1.4 degrees over the corners without mismatch, schematic). Shares that slowed XP, as the plan first read the spread, moved the centre the wrong way (Design failures, section 28).
-     - row phase_hb at every corner, ss_hot_low included, over 30 seeds. It is missed: the worst seed reads 6.31 degrees at ss_hot_low and 6.05 degrees at ss_cold, against 3.82 at ss_hot, 1.30 at ff_cold and 0.98 at tt, so the share does not yet centre the balance at the slow corners.
+     - row phase_hb at every corner, ss_hot_low included, over 30 seeds. It is missed: the worst seed reads 6.50 degrees at ss_hot_low, against 4.49 at ss_cold, 4.05 at ss_hot, 1.33 at ff_cold and 1.02 at tt, so the share does not yet centre the balance at ss_hot_low.
 
 Found sound in the same reading and not changed: the tank arithmetic (4.9 Ohm of coil loss, loaded Q of 2.1 to 3.3), the high band's NF on that imitation (2.66 dB at tt and 4.58 dB at ss_hot), H3 rejection of at least 27.7 dB at ff_cold, a supply current near 7.75 mA at tt with gm_hb at 2.5 g1, the first band's trim restoring its peaks within 0.025 pF over the MIM corners, and the first band's NF with the high-band path present, to which the band switches and the off Rb add under 0.2% of the transconductor's noise. A slip in the polarity of the band select was worked through as well: the high band's gain collapses and the first band's supply current rises to about 9.6 mA, so the planted fault of that kind is caught by gain_peak_hb. The high band's two-tone and band-step benches were estimated at about 40 CPU-minutes over the five corners.

@@ -187,7 +187,7 @@ Capacitance at RFIN beyond the 0.15 pF pad, from the board and the pad's ESD, lo
 
 {{board_table}}
 
-With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner over each of those ranges. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on this revision and not part of the sign-off).
+With the coil of 100 nH, coverage stays within {{coverage_limit}} dB at every corner over each of those ranges. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads {{rbank_board_least}} kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on the core before the bank was widened and not part of the sign-off).
 
 ### 5.2 Driving the sampler
 

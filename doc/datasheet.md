@@ -331,7 +331,7 @@ Capacitance at RFIN beyond the 0.15 pF pad, from the board and the pad's ESD, lo
 | 0.35                      | 5.36 (ss_hot)                  | 2.18 (ss_cold)                |
 | 0.4                       | 6.19 (ss_hot)                  | 2.54 (ss_hot)                 |
 
-With the coil of 100 nH, coverage stays within 3 dB at every corner over each of those ranges. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads 55 kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on this revision and not part of the sign-off).
+With the coil of 100 nH, coverage stays within 3 dB at every corner over each of those ranges. The project row coverage_board holds 0.2 pF with TRIM low at every corner (section 4.2). With TRIM low the trim unit's open switch node adds its pull-up to the open bank's shunt at RFIN, which reads 55 kOhm at the lowest corner (cap bench, bank schematic). The NF at 403.5 MHz with 0.2 pF beyond the pad and TRIM low read 1.96 dB at tt and 3.30 dB at ss_hot, against 1.93 and 3.39 dB with no board and TRIM high (`signoff sim signoff/krabalunfront.toml noise --at c_board=0,2e-13 --at trim=0,1`, extracted, run once on the core before the bank was widened and not part of the sign-off).
 
 ### 5.2 Driving the sampler
 
